@@ -1,0 +1,1 @@
+"""Douse: switched-capacitor delta-sigma modulators, from specification to layout on SKY130."""

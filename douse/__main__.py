@@ -1,0 +1,3 @@
+from douse.cli import main
+
+raise SystemExit(main())

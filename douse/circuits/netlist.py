@@ -1,0 +1,82 @@
+"""Transistor-level netlists: kit devices in our own subcircuits, written as SPICE."""
+
+from dataclasses import dataclass, field
+
+from douse.kit import DEVICES, LOGIC_PMOS_MIN_L, KitError
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Mos:
+    """One kit transistor. w is the width of one finger in um, so the device is w * nf wide."""
+
+    name: str
+    device: str
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float
+    l: float
+    nf: int = 1
+    group: str = ""
+    dummy: bool = False
+
+    @property
+    def polarity(self):
+        return DEVICES[self.device]["polarity"]
+
+    @property
+    def total_w(self):
+        return self.w * self.nf
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+
+    def device(self, name):
+        for one in self.devices:
+            if one.name == name:
+                return one
+        raise NetlistError(f"{self.name} has no device {name}")
+
+    def nets(self):
+        return sorted({net for one in self.devices for net in (one.d, one.g, one.s, one.b)})
+
+
+def check(subckt, off_pmos=()):
+    """Refuse sizes that the kit or our own rules forbid. off_pmos names the PMOS that sit off with gate at source."""
+    names = [one.name for one in subckt.devices]
+    if len(set(names)) != len(names):
+        raise NetlistError(f"{subckt.name}: device names repeat")
+    for one in subckt.devices:
+        if one.device not in DEVICES:
+            raise KitError(f"{subckt.name}/{one.name}: unknown device {one.device!r}")
+        limits = DEVICES[one.device]
+        if one.l < limits["min_l"] - 1e-9:
+            raise NetlistError(f"{subckt.name}/{one.name}: L = {one.l} um is under the minimum {limits['min_l']} um")
+        if one.w < limits["min_w"] - 1e-9:
+            raise NetlistError(f"{subckt.name}/{one.name}: W = {one.w} um is under the minimum {limits['min_w']} um")
+        if not isinstance(one.nf, int) or one.nf < 1:
+            raise NetlistError(f"{subckt.name}/{one.name}: nf must be a whole number of at least 1")
+        if one.name in off_pmos and one.l < LOGIC_PMOS_MIN_L - 1e-9:
+            raise NetlistError(f"{subckt.name}/{one.name}: a PMOS that sits off needs L of at least {LOGIC_PMOS_MIN_L} um")
+    missing = [port for port in subckt.ports if port not in subckt.nets()]
+    if missing:
+        raise NetlistError(f"{subckt.name}: ports {missing} reach no device")
+
+
+def spice(subckt, header):
+    lines = [f"* {line}" for line in header]
+    lines.append(f".subckt {subckt.name} {' '.join(subckt.ports)}")
+    for one in subckt.devices:
+        model = f"sky130_fd_pr__{one.device}"
+        lines.append(f"X{one.name} {one.d} {one.g} {one.s} {one.b} {model} L={one.l:g} W={one.total_w:g} nf={one.nf}")
+    lines.append(f".ends {subckt.name}")
+    return "\n".join(lines) + "\n"
