@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
 
-.PHONY: all netlists layout test signoff clean
+.PHONY: all netlists layout views test signoff clean
 
 all: netlists layout
 
@@ -17,6 +17,10 @@ netlists: $(VENV)/installed
 
 layout: netlists
 	$(PYTHON) -m douse layout $(SPEC) --out $(BUILD)/gds
+
+# Refresh the committed copies after a deliberate change; signoff compares them with each rebuild
+views: netlists
+	cp $(BUILD)/netlists/*.spice netlists/
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q

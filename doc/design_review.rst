@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan of dsm2 was reviewed before any design work by reviewers who saw only the
+requirements and the plan. Each finding below is a failing case worked through the
+plan, with its severity, the fix taken into the plan, and the test or run that covers
+it. Where the part is not built yet, the covering test is named as planned and the
+part stands in ``signoff/pending`` under the key given.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The switched-capacitor common-mode sense drives the M4 gates with no
+       inversion, so the loop gain is about +A1 A2 and the outputs latch to a rail.
+     - high
+     - The output loop drives the M6 gates (one inversion). The first stage has its
+       own loop on M4, holding the M3 drains at the gate-source voltage of an M5
+       replica. Bench-only replicas keep the same connection and sign.
+     - Planned: common-mode probe in ota_loop (row int1_cm_phase_margin), a sign test
+       of the sympy model and a power-up transient at all 15 points
+       (``douse:cell:dsm2_ota1``).
+   * - R2
+     - The ideal loop gives 85.2 dB at -6 dBFS, not 90 dB, and the OTA white noise
+       sampled at the end of phase 2 was left out, so the budget reaches 79.5 dB to
+       80.4 dB at 125 C.
+     - high
+     - Quantization is taken from the loop at its worst tone, the sampled noise uses
+       the pole-zero model's noise bandwidth, and Cs1 = 4 pF with Ci1 = 16 pF. The sndr
+       bench judges three fixed coherent tones.
+     - Planned: pytest of the ideal loop at three tones, the budget test at 125 C and
+       the row sndr (``douse:model:loop``, ``douse:budget:allocation``).
+   * - R3
+     - With c1 = c2 = 0.5 the first integrator swings to 0.82 V differential at
+       -6 dBFS and leaves M6 0.13 V at ss and 1.14 V.
+     - high
+     - c1 = 0.25 with one capacitor for sampling and DAC, c2 = 0.5 and b2 = 0.25, which
+       keeps the noise transfer function and the ideal SNDR.
+     - Planned: swing check of the behavioural loop against the OTA output range from
+       the headroom check (``douse:model:loop``).
+   * - R4
+     - A delay line of minimum-length logic PMOS leaks 21 uA to 36 uA at 1.26 V and
+       125 C, which breaks supply_current.
+     - high
+     - Every PMOS that sits off with its gate at its source is at least 1 um long or
+       stacked, and the current budget has a leakage line.
+     - The netlist writer refuses a shorter off PMOS (tests/test_comparator.py), and
+       the comparator bench prints its static current. Planned: supply_current at ff
+       and fs at 125 C (``douse:cell:dsm2``).
+   * - R5
+     - With Cc returned to the source of M3 the closed-loop pole is
+       beta wu / (1 + beta gm1/gm3), and at 1.5 MHz a slewing model needs 1.97 us to
+       settle to 0.1 %.
+     - high
+     - The settling budget uses that pole, and the sizing holds 1.8 MHz to 2 MHz at
+       125 C or raises gm3 above gm1 with its noise budgeted.
+     - Planned: settle bench at 125 C and a unit test of the pole-zero model
+       (``douse:ota:pole-zero``, ``douse:cell:dsm2_int1``).
+   * - R6
+     - A 2/0.35 and 4/0.35 transmission gate has 292 kOhm at 0.55 V at ss, -40 C,
+       1.14 V, so sampling on Cs1 leaves a residue of millivolts that no row sees.
+     - medium
+     - The behavioural loop settles each sampling switch with its resistance from the
+       gm/ID tables, and the row int1_sampling_residue holds the residue at 10 uV.
+     - Planned: settle bench and row sndr at ss, -40 C, 1.14 V
+       (``dsm2:spec:int1_sampling_residue``).
+   * - R7
+     - Against the ideal packet an OTA of exactly 60 dB never enters the 0.1 % band,
+       and against its own final value a settling time of 1.93 us passes although
+       phase 2 ends at 1.913 us.
+     - medium
+     - t_settle_us is taken against a run with a phase ten times longer, and the row
+       int1_end_error takes the error at the end of phase 2 with 40 ns of non-overlap.
+     - Planned: settle bench at ss, -40 C, 1.14 V, and a test in which an OTA of
+       exactly 60 dB passes (``dsm2:spec:int1_end_error``).
+   * - R8
+     - The phase at the first unity crossing hardly depends on Cc, so Cc/4 may still
+       pass, and a peaking non-dominant pair can cross unity again above gm3/Cc.
+     - medium
+     - ota_loop finds every unity crossing in both phases and prints the smallest
+       margin. The pole-zero model predicts the Cc/4 margin first, and a fault that
+       still passes stays listed as a miss.
+     - Planned: ota_loop, pz_compare and the Cc/4 fault (``douse:fault:cc-quarter``).
+   * - R9
+     - About 225 bench runs at 20 s each do not fit the 60 minutes of CI on two cores.
+     - medium
+     - A run averages under 10 s: one model load a run, a shared operating point,
+       one transient for each offset sample, the loop in numpy, Monte Carlo at tt only.
+     - CI prints the time of each stage. The offset bench finds its flip point in one
+       transient per sample.
+   * - R10
+     - An lvt inverter takes 88 ps at ff, -40 C and 174 ps at ss, 125 C, so the
+       shortest and longest non-overlap lie at those points, not at the diagonal
+       corners.
+     - low
+     - The clocks bench prints the non-overlap at all 15 points against
+       clock_nonoverlap.
+     - Planned: clocks bench at all 15 points (``douse:cell:dsm2_clkgen``).
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised two cases. Both held for
+the plan. The first was checked with ngspice operating points of single devices on the
+kit models (a diode-connected 40/1 um pfet_01v8_lvt at 0.5 uA, and an off transmission
+gate of nfet_01v8_lvt 2/0.35 um and pfet_01v8_lvt 4/0.35 um). The second follows from
+the rows as written, and needs the whole modulator to show in simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At ff, 125 C, 1.26 V the input devices are so leaky that a replica diode of
+       40/1 um at 0.5 uA has Vsg = 90 mV, so VCMI sits at 1.17 V (0.85 V at tt). When a
+       Cs1 plate steps at -6 dBFS the summing node can overshoot to about 1.35 V, and
+       the off VCMI transmission gate then passes 2.9 uA (0.69 uA with no overshoot),
+       which takes about a third of the 1.8 pC packet in 0.2 us. Both settling rows
+       compare with a longer run that loses the same charge, so they pass.
+     - high
+     - The VCMI replica must limit VCMI at fast, hot corners to what M1 and M2 need
+       (about 0.7 V, where the same gate passes 4 nA at a 1.0 V peak), and
+       int1_end_error must also count charge lost against the ideal packet, corrected
+       for finite gain.
+     - Planned: settle bench at ff, 125 C, 1.26 V with the packet check
+       (``douse:int1:vcmi-limit``).
+   * - S2
+     - With the bias generator, VCMI replica, second OTA or comparator dead at ss,
+       -40 C, 1.14 V, DOUT is stuck and every row still passes: the supply bench only
+       averages current, the integrator rows test the first integrator alone, the
+       offset runs and the 1024-cycle transient are at tt, and SNDR comes from the
+       behavioural loop.
+     - high
+     - The supply bench checks DOUT and both integrators' samples against the loop
+       equations over its 8 periods at all 15 points, and prints no current figure on
+       a mismatch, so that supply_current fails.
+     - Planned: supply bench (``douse:supply:converting``).

@@ -1,0 +1,4 @@
+name = "dsm2"
+kit = "sky130"
+[modulator
+order = 2

@@ -1,0 +1,13 @@
+name = "case"
+kit = "sky130"
+
+[supply]
+vdd = 1.2
+vdd_min = 1.14
+vdd_max = 1.26
+temps = [-40, 27, 125]
+corners = ["tt", "ss", "ff", "sf", "fs"]
+
+[cells]
+top = "dsm2"
+cmp = "dsm2_cmp"

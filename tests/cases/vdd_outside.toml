@@ -1,0 +1,20 @@
+name = "case"
+kit = "sky130"
+
+[modulator]
+order = 2
+bits = 1
+fs_hz = 256e3
+osr = 128
+band_hz = 1e3
+
+[supply]
+vdd = 1.261
+vdd_min = 1.14
+vdd_max = 1.26
+temps = [-40, 27, 125]
+corners = ["tt", "ss", "ff", "sf", "fs"]
+
+[cells]
+top = "dsm2"
+cmp = "dsm2_cmp"

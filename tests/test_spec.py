@@ -1,0 +1,53 @@
+from pathlib import Path
+
+import pytest
+
+from douse import spec
+from douse.kit import KitError, open_kit
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def test_worked_example_loads():
+    loaded = spec.load(ROOT / "specs" / "dsm2.toml")
+    assert loaded.name == "dsm2"
+    assert loaded.cell("cmp") == "dsm2_cmp"
+    assert loaded.section("modulator")["osr"] == 128
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(spec.SpecError, match="no specification"):
+        spec.load(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("case, words", [
+    ("garbled.toml", "not valid TOML"),
+    ("nokit.toml", "unknown kit 'nokit'"),
+    ("no_modulator.toml", r"no \[modulator\] section"),
+    ("osr_text.toml", "osr must be int"),
+    ("vdd_outside.toml", "outside 1.14 to 1.26"),
+    ("unknown_corner.toml", "unknown corners"),
+])
+def test_bad_specification_fails(case, words):
+    with pytest.raises(spec.SpecError, match=words):
+        spec.load(CASES / case)
+
+
+def test_supply_at_range_end_passes():
+    assert spec.load(CASES / "vdd_at_max.toml").section("supply")["vdd"] == 1.26
+
+
+def test_unknown_kit_name_fails():
+    with pytest.raises(KitError, match="nokit"):
+        open_kit("nokit")
+
+
+def test_kit_without_models_fails(tmp_path):
+    with pytest.raises(KitError, match="not installed"):
+        open_kit("sky130", tmp_path)
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(KitError, match="unknown corner"):
+        open_kit().model_lines("xx")

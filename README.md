@@ -1,0 +1,41 @@
+# Douse
+
+Douse turns a switched-capacitor delta-sigma modulator specification into sized transistors, netlists, testbenches and a laid-out block on SKY130 at 1.2 V. It is proved on dsm2, a fully differential second-order 1-bit modulator (fs 256 kHz, OSR 128, 1 kHz band), whose specification is `specs/dsm2.toml` and whose sign-off limits are `signoff/dsm2.limits.toml`.
+
+## Set-up
+
+On a fresh machine of the project's kind, from the repository root:
+
+```
+make          # installs Douse into .venv and builds every netlist and layout into build/
+make test     # runs the tests
+```
+
+`make signoff` then judges what was built, and `.ci/run` does all three as CI does.
+
+The first command installs the Python packages that Douse imports (numpy, scipy, sympy, pandas, matplotlib, klayout and pytest) from PyPI into `.venv`. Every one of them is served there, so no replacement package is used.
+
+## Tools
+
+Douse needs these tools on the PATH, and the SKY130 kit (sky130A) under `PDK_ROOT`:
+
+| tool | used for |
+| --- | --- |
+| ngspice | testbenches, mismatch runs |
+| KLayout | the kit's DRC deck (through signoff) |
+| Magic and netgen | DRC, extraction and LVS (through signoff) |
+| signoff | the project's sign-off |
+
+`signoff` is the machine's sign-off command. It is configured in `signoff/dsm2.toml` and run as `signoff run signoff/dsm2.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the list of rows, cells and faults not met or not built yet.
+
+## Layout of the repository
+
+| folder | contents |
+| --- | --- |
+| douse/ | the package: specification, kit facts, netlist writer, layout, ngspice runner |
+| specs/ | the worked example dsm2 and its sizing records |
+| netlists/ | the generated netlists, committed and compared with each rebuild |
+| benches/ | ngspice testbenches that signoff runs |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest, with inputs in tests/cases, outside files in tests/fixtures and planted faults in tests/faults |
+| doc/ | design notes and the design review |
