@@ -99,6 +99,15 @@ class Canvas:
         """A size x size box centred on (x, y)."""
         self.box(layer, x - size // 2, y - size // 2, x + size - size // 2, y + size - size // 2)
 
+    def well(self, x0, y0, x1, y1):
+        """An n-well around the box, grown by its enclosure and to at least nwell.1 across."""
+        grow = rules.NWELL_ENCLOSURE
+        x0, y0, x1, y1 = x0 - grow, y0 - grow, x1 + grow, y1 + grow
+        wide = max(0, rules.NWELL_WIDTH - (x1 - x0))
+        high = max(0, rules.NWELL_WIDTH - (y1 - y0))
+        pad_x, pad_y = even(wide) // 2, even(high) // 2
+        self.box("nwell", x0 - pad_x, y0 - pad_y, x1 + pad_x, y1 + pad_y)
+
     def region(self, layer):
         return kdb.Region(self.cell.begin_shapes_rec(self.index(layer))).merged()
 
@@ -187,7 +196,7 @@ class FingerRow:
 
     def terminals(self, x, y):
         found = []
-        bottom = licon_rows(self.w, rules.LICON_DIFF_ENCLOSURE)[0] - rules.LICON // 2 - rules.LI_ENCLOSURE_END
+        bottom = licon_rows(self.w, rules.LICON_DIFF_ENCLOSURE)[0] - rules.LICON // 2 - rules.LI_ENCLOSURE_END - rules.GRID
         for index, net in enumerate(self.columns):
             found.append(Terminal(net, x + self.column_x(index), y + bottom, "below"))
         top = self.gate_contact_y + rules.LICON // 2 + rules.LI_ENCLOSURE_END
@@ -207,7 +216,7 @@ class FingerRow:
             cx = x + self.column_x(index)
             for cy in rows:
                 canvas.square("licon", cx, y + cy, rules.LICON)
-            canvas.box("li", cx - half, y + rows[0] - half - rules.LI_ENCLOSURE_END,
+            canvas.box("li", cx - half, y + rows[0] - half - rules.LI_ENCLOSURE_END - rules.GRID,
                        cx + half, y + rows[-1] + half + rules.LI_ENCLOSURE_END)
 
         # gates with their contacts
@@ -233,8 +242,7 @@ class FingerRow:
         grow = rules.LVTN_ENCLOSURE
         canvas.box("lvtn", x - grow, y - grow, x + self.length + grow, y + w + grow)
         if self.polarity == "p":
-            grow = rules.NWELL_ENCLOSURE
-            canvas.box("nwell", x - grow, y - grow, x + self.length + grow, y + w + grow)
+            canvas.well(x, y, x + self.length, y + w)
 
 
 def finger_row(device, w, l, columns, gates, column=None, kit="sky130"):
@@ -308,7 +316,7 @@ class Tap:
         return self.width
 
     def terminals(self, x, y):
-        bottom = licon_rows(self.height, rules.LICON_DIFF_ENCLOSURE)[0] - rules.LICON // 2 - rules.LI_ENCLOSURE_END
+        bottom = licon_rows(self.height, rules.LICON_DIFF_ENCLOSURE)[0] - rules.LICON // 2 - rules.LI_ENCLOSURE_END - rules.GRID
         return [Terminal(self.net, x + self.width // 2, y + bottom, "below")]
 
     def draw(self, canvas, x, y):
@@ -318,14 +326,13 @@ class Tap:
         cx = x + self.width // 2
         for cy in rows:
             canvas.square("licon", cx, y + cy, rules.LICON)
-        canvas.box("li", cx - half, y + rows[0] - half - rules.LI_ENCLOSURE_END,
+        canvas.box("li", cx - half, y + rows[0] - half - rules.LI_ENCLOSURE_END - rules.GRID,
                    cx + half, y + rows[-1] + half + rules.LI_ENCLOSURE_END)
         grow = rules.IMPLANT_ENCLOSURE
         canvas.box("psdm" if self.polarity == "p" else "nsdm",
                    x - grow, y - grow, x + self.width + grow, y + self.height + grow)
         if self.polarity == "n":
-            grow = rules.NWELL_ENCLOSURE
-            canvas.box("nwell", x - grow, y - grow, x + self.width + grow, y + self.height + grow)
+            canvas.well(x, y, x + self.width, y + self.height)
 
 
 def tap(polarity, net, width=None, height=None):
@@ -387,9 +394,7 @@ class GuardRing:
         self.frame(canvas, "psdm" if self.polarity == "p" else "nsdm",
                    self.width + 2 * rules.IMPLANT_ENCLOSURE)
         if self.polarity == "n":
-            x0, y0, x1, y1 = self.outer
-            grow = rules.NWELL_ENCLOSURE
-            canvas.box("nwell", x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+            canvas.well(*self.outer)
 
         # licons and mcons along every side, the vertical sides stopping short of the corners
         x0, y0, x1, y1 = self.centre_line

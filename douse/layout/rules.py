@@ -82,6 +82,7 @@ MET3_WIDTH = 300                # m3.1
 MET3_AREA = 240000              # m3.6 (nm2)
 
 # wells and implants
+NWELL_WIDTH = 840               # nwell.1
 NWELL_SPACE = 1270              # nwell.2a
 NWELL_ENCLOSURE = 180           # diff/tap.8 (p diffusion), diff/tap.10 (n tap)
 IMPLANT_ENCLOSURE = 125         # Magic grows nsdm and psdm by this around diffusion

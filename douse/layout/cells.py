@@ -1,0 +1,11 @@
+"""Every drawn cell of the modulator."""
+
+from pathlib import Path
+
+from douse.layout import comparator
+
+
+def write_all(spec, out):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    return {spec.cell("cmp"): comparator.write(spec, out)}
