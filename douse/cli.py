@@ -5,7 +5,9 @@ import sys
 from pathlib import Path
 
 from douse import spec as specification
+from douse.circuits.netlist import NetlistError
 from douse.kit import KitError
+from douse.layout.primitives import LayoutError
 from douse.spec import SpecError
 
 
@@ -37,7 +39,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         COMMANDS[args.command](specification.load(args.spec), args.out)
-    except (SpecError, KitError) as error:
+    except (SpecError, KitError, NetlistError, LayoutError) as error:
         print(f"douse: {error}", file=sys.stderr)
         return 2
     return 0
