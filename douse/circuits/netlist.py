@@ -4,6 +4,11 @@ from dataclasses import dataclass, field
 
 from douse.kit import DEVICES, LOGIC_PMOS_MIN_L, KitError
 
+# Our own floor on every L, above the kit's 0.15 um for nfet_01v8_lvt
+MIN_L = 0.35
+# Contacted diffusion length beside a gate, for junction areas and perimeters
+DIFFUSION_UM = 0.29
+
 
 class NetlistError(Exception):
     pass
@@ -33,6 +38,12 @@ class Mos:
     def total_w(self):
         return self.w * self.nf
 
+    def junctions(self):
+        """ad, as, pd, ps for fingers with shared diffusion, the drain taking the inner strips."""
+        drains, sources = (self.nf + 1) // 2, self.nf // 2 + 1
+        return (drains * self.w * DIFFUSION_UM, sources * self.w * DIFFUSION_UM,
+                2 * drains * (self.w + DIFFUSION_UM), 2 * sources * (self.w + DIFFUSION_UM))
+
 
 @dataclass
 class Subckt:
@@ -59,14 +70,19 @@ def check(subckt, off_pmos=()):
         if one.device not in DEVICES:
             raise KitError(f"{subckt.name}/{one.name}: unknown device {one.device!r}")
         limits = DEVICES[one.device]
-        if one.l < limits["min_l"] - 1e-9:
-            raise NetlistError(f"{subckt.name}/{one.name}: L = {one.l} um is under the minimum {limits['min_l']} um")
+        least_l = max(limits["min_l"], MIN_L)
+        if one.l < least_l - 1e-9:
+            raise NetlistError(f"{subckt.name}/{one.name}: L = {one.l} um is under the minimum {least_l} um")
         if one.w < limits["min_w"] - 1e-9:
             raise NetlistError(f"{subckt.name}/{one.name}: W = {one.w} um is under the minimum {limits['min_w']} um")
-        if not isinstance(one.nf, int) or one.nf < 1:
+        if not isinstance(one.nf, int) or isinstance(one.nf, bool) or one.nf < 1:
             raise NetlistError(f"{subckt.name}/{one.name}: nf must be a whole number of at least 1")
+        if one.name in off_pmos and one.polarity != "p":
+            raise NetlistError(f"{subckt.name}/{one.name}: listed as an off PMOS but is {one.device}")
         if one.name in off_pmos and one.l < LOGIC_PMOS_MIN_L - 1e-9:
             raise NetlistError(f"{subckt.name}/{one.name}: a PMOS that sits off needs L of at least {LOGIC_PMOS_MIN_L} um")
+    if unknown := sorted(set(off_pmos) - set(names)):
+        raise NetlistError(f"{subckt.name}: no device {', '.join(unknown)} among the off PMOS")
     missing = [port for port in subckt.ports if port not in subckt.nets()]
     if missing:
         raise NetlistError(f"{subckt.name}: ports {missing} reach no device")
@@ -77,6 +93,9 @@ def spice(subckt, header):
     lines.append(f".subckt {subckt.name} {' '.join(subckt.ports)}")
     for one in subckt.devices:
         model = f"sky130_fd_pr__{one.device}"
-        lines.append(f"X{one.name} {one.d} {one.g} {one.s} {one.b} {model} L={one.l:g} W={one.total_w:g} nf={one.nf}")
+        # The kit's models take W as the whole width and bin on W / nf.
+        ad, as_, pd, ps = one.junctions()
+        lines.append(f"X{one.name} {one.d} {one.g} {one.s} {one.b} {model} L={one.l:g} W={one.total_w:g} nf={one.nf} "
+                     f"ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g}")
     lines.append(f".ends {subckt.name}")
     return "\n".join(lines) + "\n"

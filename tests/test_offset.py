@@ -1,0 +1,210 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from douse import spec as specification
+from douse.circuits import cells, mismatch
+from douse.kit import KitError, open_kit
+from douse.spice.run import SpiceError, body, header, problems, run, section, values
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "cmp_offset.sp"
+SEED = 3
+PROBED = ("xmin1", "xmin2", "xmln1", "xmln2")
+PRINT_DRAW = "print " + " ".join(f"@m.xdut.{name}.msky130_fd_pr__nfet_01v8_lvt[delvto]" for name in PROBED)
+
+# Each pass starts from a fresh operating point with the input held, and decides once.
+BISECTION = """dsm2_cmp offset by bisection over single decisions
+xdut inp inn clk dout doutb vdd 0 dsm2_cmp
+vsup vdd 0 {vdd}
+cout dout 0 50f
+coutb doutb 0 50f
+vdiff diff 0 dc 0
+vcm cm 0 0.6
+einp inp cm diff 0 0.5
+einn inn cm diff 0 -0.5
+vclk clk 0 pulse(0 {vdd} 20n 1n 1n 100n 400n)
+.options reltol=3e-4
+.control
+PRINT_DRAW
+let low = -32m
+let high = 32m
+let pass = 0
+while pass < 14
+  let middle = (low + high)/2
+  alter vdiff dc = $&middle
+  tran 0.5n 150n
+  meas tran decided find v(dout) at=140n
+  echo "decision$&pass = $&decided"
+  if decided > 0.6
+    let high = middle
+  else
+    let low = middle
+  end
+  let pass = pass + 1
+end
+let flip_mv = (low + high)/2*1000
+print flip_mv
+.endc
+""".replace("PRINT_DRAW", PRINT_DRAW)
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    path = tmp_path_factory.mktemp("netlists") / "dsm2_cmp.spice"
+    path.write_text(cells.netlists(specification.load(ROOT / "specs" / "dsm2.toml"))["dsm2_cmp"])
+    return path
+
+
+def sample(figures):
+    return [figures[f"@m.xdut.{name}.msky130_fd_pr__nfet_01v8_lvt[delvto]"] for name in PROBED]
+
+
+# staircase against bisection
+
+@pytest.mark.spice
+def test_staircase_agrees_with_bisection(netlist, tmp_path):
+    staircase = run(BENCH, tmp_path / "staircase", seed=SEED, netlists=[netlist], extra=[".control", PRINT_DRAW, ".endc"],
+                    want=["offset_mv", "t_decide_ns", "i_static_ua"])
+    bisection = run(BISECTION, tmp_path / "bisection", seed=SEED, netlists=[netlist], want=["flip_mv"])
+
+    assert sample(staircase) == sample(bisection)
+    assert len(set(sample(staircase))) == len(PROBED)
+    decisions = [bisection[f"decision{index}"] for index in range(14)]
+    assert all(value < 0.12 or value > 1.08 for value in decisions), decisions
+    assert abs(staircase["offset_mv"] - bisection["flip_mv"]) < 0.5
+
+
+@pytest.mark.spice
+def test_bench_reports_the_slower_edge_and_the_larger_draw(netlist, tmp_path):
+    figures = run(BENCH, tmp_path / "nominal", netlists=[netlist])
+    assert figures["t_decide_ns"] == pytest.approx(max(figures["fall_ns"], figures["rise_ns"]) * 1e9, rel=1e-4)
+    assert figures["i_static_ua"] == pytest.approx(-min(figures["i_low"], figures["i_high"]) * 1e6, rel=1e-4)
+    assert abs(figures["offset_mv"]) < 1
+
+
+# runner
+
+@pytest.mark.spice
+def test_runner_refuses_a_garbled_deck(tmp_path):
+    with pytest.raises(SpiceError, match="run.sp"):
+        run("garbled\nr1 a 0 1k\nxq a b nosuchcell\n.op\n", tmp_path)
+
+
+@pytest.mark.spice
+def test_runner_refuses_a_missing_figure(tmp_path):
+    deck = "divider\nv1 a 0 {vdd}\nr1 a b 1k\nr2 b 0 1k\n.tran 1n 10n\n.meas tran half find v(b) at=5n\n"
+    assert run(deck, tmp_path / "present", want=["half"])["half"] == pytest.approx(0.6)
+    with pytest.raises(SpiceError, match="no value printed for offset_mv"):
+        run(deck, tmp_path / "absent", want=["half", "offset_mv"])
+
+
+@pytest.mark.spice
+def test_runner_refuses_a_failed_measure(tmp_path):
+    deck = "divider\nv1 a 0 {vdd}\nr1 a b 1k\nr2 b 0 1k\n.tran 1n 10n\n.meas tran late when v(b)=2 rise=1\n"
+    with pytest.raises(SpiceError, match="late"):
+        run(deck, tmp_path)
+
+
+@pytest.mark.spice
+def test_runner_stops_at_its_time_out(tmp_path):
+    deck = "slow\nv1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n.tran 1p 1m\n.meas tran last find v(b) at=1m\n"
+    with pytest.raises(SpiceError, match="longer than 2 s"):
+        run(deck, tmp_path, timeout=2)
+
+
+def test_runner_refuses_a_missing_netlist(tmp_path):
+    with pytest.raises(SpiceError, match="no netlist"):
+        run("title\n.op\n", tmp_path, netlists=[tmp_path / "absent.spice"])
+
+
+def test_header_draws_mismatch_only_with_a_seed():
+    assert ".param MC_MM_SWITCH=0" in header("tt", 27, 1.2)
+    assert ".param MC_MM_SWITCH=1" in header("tt", 27, 1.2, seed=1)
+    assert ".option seed=1" in header("tt", 27, 1.2, seed=1)
+    assert not any(line.startswith(".lib") for line in header("ss", -40, 1.14, seed=2))
+
+
+def test_header_names_the_corner_files():
+    cards = header("ff", 125, 1.26)
+    assert any(line.endswith('parameters_fet_ff.spice"') for line in cards)
+    assert ".temp 125" in cards and ".param vdd=1.26" in cards
+
+
+def test_section_absent_from_the_library_is_refused(tmp_path):
+    library = tmp_path / "models.lib"
+    library.write_text(".lib tt\n.include tt.spice\n.endl tt\n")
+    assert section(library, "tt") == [f'.include "{tmp_path / "tt.spice"}"']
+    with pytest.raises(SpiceError, match="no section nokit"):
+        section(library, "nokit")
+
+
+@pytest.mark.parametrize("seed", [0, True, 1.5])
+def test_header_refuses_a_bad_seed(seed):
+    with pytest.raises(SpiceError, match="seed"):
+        header("tt", 27, 1.2, seed=seed)
+
+
+def test_header_refuses_an_unknown_kit():
+    with pytest.raises(KitError, match="nokit"):
+        header("tt", 27, 1.2, kit=open_kit("nokit"))
+
+
+def test_deck_without_cards_is_refused():
+    with pytest.raises(SpiceError, match="title line"):
+        body("just a title\n.end\n")
+    assert body("title\nr1 a 0 1k\n.end\n") == ("title", ["r1 a 0 1k"])
+
+
+def test_absent_deck_is_refused(tmp_path):
+    with pytest.raises(SpiceError, match="no deck"):
+        body(tmp_path / "absent.sp")
+
+
+def test_values_take_the_first_number_and_the_last_line():
+    text = "rise_ns = 6.7e-09 targ= 8.0e-05 trig= 7.9e-05\nrise_ns = 7.0e-09\nStack = 0 bytes.\nnote = none\n"
+    assert values(text) == {"rise_ns": 7.0e-09}
+
+
+def test_problems_find_errors_and_failed_measures():
+    text = "Error: measure  late  when(WHEN) : out of interval\n .meas tran late when v(b)=2 rise=1 failed!\nlate = failed\n"
+    found = problems(text)
+    assert any("out of interval" in line for line in found)
+    assert "measure late failed" in found
+    assert problems("half = 6.0e-01\n") == []
+
+
+# Pelgrom fit
+
+def test_fit_recovers_the_coefficient():
+    sizes = [(1.0, 1.0), (4.0, 1.0), (0.42, 0.35)]
+    assert mismatch.fit(sizes, [5e-3 / math.sqrt(w * l) for w, l in sizes]) == pytest.approx(5e-3)
+
+
+def test_fit_refuses_a_zero_spread():
+    with pytest.raises(ValueError, match="above zero"):
+        mismatch.fit([(1.0, 1.0), (2.0, 1.0)], [5e-3, 0.0])
+
+
+def test_fit_refuses_unpaired_spreads():
+    with pytest.raises(ValueError, match="one spread"):
+        mismatch.fit([(1.0, 1.0), (2.0, 1.0)], [5e-3])
+
+
+def test_spread_needs_three_values():
+    assert mismatch.spread([1.0, 2.0, 3.0]) == pytest.approx(1.0)
+    with pytest.raises(ValueError, match="three"):
+        mismatch.spread([1.0, 2.0])
+
+
+def test_neighbour_correlation_sign():
+    assert mismatch.neighbour_correlation([[1.0, 2.0, 3.0, 4.0, 5.0]]) > 0
+    assert mismatch.neighbour_correlation([[1.0, -1.0, 1.0, -1.0, 1.0]]) < 0
+
+
+def test_mismatch_deck_names_every_device():
+    text = mismatch.deck(sizes=((1.0, 1.0), (2.0, 0.5)), count=3)
+    assert text.count("sky130_fd_pr__nfet_01v8_lvt") == 6
+    assert "L=0.5 W=2 nf=1" in text
+    assert "v(g1_2)" in text
