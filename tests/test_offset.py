@@ -10,6 +10,7 @@ from douse.spice.run import SpiceError, body, header, problems, run, section, va
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "cmp_offset.sp"
+CASES = ROOT / "tests" / "cases"
 SEED = 3
 PROBED = ("xmin1", "xmin2", "xmln1", "xmln2")
 PRINT_DRAW = "print " + " ".join(f"@m.xdut.{name}.msky130_fd_pr__nfet_01v8_lvt[delvto]" for name in PROBED)
@@ -82,6 +83,28 @@ def test_bench_reports_the_slower_edge_and_the_larger_draw(netlist, tmp_path):
     assert figures["t_decide_ns"] == pytest.approx(max(figures["fall_ns"], figures["rise_ns"]) * 1e9, rel=1e-4)
     assert figures["i_static_ua"] == pytest.approx(-min(figures["i_low"], figures["i_high"]) * 1e6, rel=1e-4)
     assert abs(figures["offset_mv"]) < 1
+
+
+# Stand-ins built from ideal elements, with their edges and draws known by construction. The bench puts the
+# half-supply crossings of the RC stages up to 0.05 ns from RC*ln(2), because it interpolates between time points
+# a few ns apart, so we allow 0.2 ns. That is well below the 3 ns between the two edges of either stand-in.
+# The supply current comes from one behavioural source, so the draws must match to within 0.01 uA.
+@pytest.mark.spice
+@pytest.mark.parametrize("name, fall_ns, rise_ns, low_ua, high_ua, decide_ns, static_ua", [
+    ("cmp_fall_slow.spice", 5, 2, 20, 35, 5, 35),
+    ("cmp_rise_slow.spice", 3, 7, 40, 25, 7, 40),
+])
+def test_bench_picks_the_slower_edge_and_the_larger_draw_in_either_order(
+        tmp_path, name, fall_ns, rise_ns, low_ua, high_ua, decide_ns, static_ua):
+    figures = run(BENCH, tmp_path, netlists=[CASES / name], want=["t_decide_ns", "i_static_ua"])
+
+    assert figures["fall_ns"] * 1e9 == pytest.approx(fall_ns, abs=0.2)
+    assert figures["rise_ns"] * 1e9 == pytest.approx(rise_ns, abs=0.2)
+    assert -figures["i_low"] * 1e6 == pytest.approx(low_ua, abs=0.01)
+    assert -figures["i_high"] * 1e6 == pytest.approx(high_ua, abs=0.01)
+
+    assert figures["t_decide_ns"] == pytest.approx(decide_ns, abs=0.2)
+    assert figures["i_static_ua"] == pytest.approx(static_ua, abs=0.01)
 
 
 # runner
