@@ -19,6 +19,17 @@ RING_MARGIN = 250
 # nets whose wiring is mirrored about x = 0
 MIRROR = {"x1": "x2", "outn": "outp", "qb": "q", "na1": "na2", "DOUT": "DOUTB", "INP": "INN"}
 
+# crossover of a twisted pair at x = 0
+# The lower net changes track through a met1 jog on the centre line, and the upper net
+# through a met2 bridge with its vias this far either side.
+JOG = TRACK_WIDTH // 2
+BRIDGE = JOG + rules.MET1_SPACE + TRACK_END
+BRIDGE_PAD = rules.VIA // 2 + rules.VIA_MET2_ENCLOSURE_END
+# Every met2 line keeps a pitch more than the spacing from the bridges, since a line at minimum
+# space from one bridge couples to one net of the pair only. A net that is its own mirror image
+# therefore gets a pair of lines at +x and -x.
+CENTRE_CLEAR = BRIDGE + BRIDGE_PAD + rules.MET2_SPACE + LINE_WIDTH // 2 + LINE_PITCH
+
 
 def um(value):
     return round(value * rules.DBU_UM, 3)
@@ -29,17 +40,26 @@ def um_box(box):
 
 
 class Channel:
-    """Horizontal met1 tracks between rows, one net a track segment."""
+    """Horizontal met1 tracks between rows.
 
-    def __init__(self, name, allowed=None, fixed=None):
+    A net's track is one or more pieces (index, x0, x1). A net that is its own mirror image gets
+    a span centred on x = 0, a mirrored pair gets mirrored spans on one track where they stay
+    apart, and a pair whose spans cross x = 0 is twisted over two tracks: the lower net runs
+    left on track k and right on k + 1, its partner the other way round.
+    """
+
+    def __init__(self, name, allowed=None, fixed=None, side="above"):
         self.name = name
         self.allowed = allowed
         self.fixed = fixed
+        self.side = side
         self.terminals = []
-        self.landings = {}
-        self.tracks = {}
+        self.landings = defaultdict(list)
+        self.pieces = {}
+        self.crossings = []
         self.count = 0
         self.mirror = {}
+        self.turns = defaultdict(int)
         self.y = None
         self.order = None
 
@@ -53,15 +73,15 @@ class Channel:
             found.add(self.fixed["net"])
         return found
 
-    def assign(self):
-        """Left-edge packing of track segments; a mirrored pair shares one span, mirrored, and one track where it can."""
-        if self.fixed:
-            return
-        points = defaultdict(list)
+    def points(self):
+        found = defaultdict(list)
         for terminal in self.terminals:
-            points[terminal.net].append(terminal.x)
-        for net, x in self.landings.items():
-            points[net].append(x)
+            found[terminal.net].append(terminal.x)
+        for net, xs in self.landings.items():
+            found[net].extend(xs)
+        return found
+
+    def spans(self, points):
         spans = {}
         for net, xs in points.items():
             x0, x1 = min(xs) - TRACK_END, max(xs) + TRACK_END
@@ -69,55 +89,115 @@ class Channel:
             if short > 0:
                 x0 -= snap(short // 2) + rules.GRID
                 x1 += snap(short // 2) + rules.GRID
+            if net not in self.mirror:
+                reach = max(-x0, x1)
+                x0, x1 = -reach, reach
             spans[net] = (x0, x1)
-        groups = []
+        return spans
+
+    def groups(self, spans):
+        """Nets that are their own mirror image first, then pairs, widest first."""
+        singles, pairs = [], []
         for net in sorted(spans):
             partner = self.mirror.get(net)
-            if partner in spans:
-                if net < partner:
-                    (a0, a1), (b0, b1) = spans[net], spans[partner]
-                    x0, x1 = min(a0, -b1), max(a1, -b0)
-                    spans[net], spans[partner] = (x0, x1), (-x1, -x0)
-                    groups.append((net, partner))
-            else:
-                groups.append((net,))
-        groups.sort(key=lambda group: (min(spans[net][0] for net in group), group))
+            if partner is None or partner not in spans:
+                singles.append((net,))
+            elif net < partner:
+                (a0, a1), (b0, b1) = spans[net], spans[partner]
+                x0, x1 = min(a0, -b1), max(a1, -b0)
+                if -x0 + rules.MET1_SPACE > x0 and x1 + rules.MET1_SPACE > -x1:
+                    reach = max(-x0, x1, BRIDGE - TRACK_END + SHORTEST_TRACK)
+                    x0, x1 = -reach, reach
+                spans[net], spans[partner] = (x0, x1), (-x1, -x0)
+                pairs.append((net, partner))
+
+        def width(group):
+            x0, x1 = spans[group[0]]
+            return -(x1 - x0), group
+
+        return sorted(singles, key=width) + sorted(pairs, key=width)
+
+    def assign(self):
+        """Packs each group on the free track nearest the row."""
+        if self.fixed:
+            return
+        points = self.points()
+        spans = self.spans(points)
         used = []
+        placed = []
 
-        def fits(index, span):
-            return index >= len(used) or all(span[0] - end >= rules.MET1_SPACE or start - span[1] >= rules.MET1_SPACE
-                                              for start, end in used[index])
+        def fits(rank, span):
+            return rank >= len(used) or all(span[0] - end >= rules.MET1_SPACE or start - span[1] >= rules.MET1_SPACE
+                                            for start, end in used[rank])
 
-        def take(index, net):
-            while len(used) <= index:
+        def take(rank, span):
+            while len(used) <= rank:
                 used.append([])
-            used[index].append(spans[net])
-            self.tracks[net] = (index, *spans[net])
+            used[rank].append(span)
 
-        for group in groups:
+        for group in self.groups(spans):
             first = group[0]
-            if len(group) == 1:
-                index = next(k for k in range(len(used) + 1) if fits(k, spans[first]))
-                take(index, first)
-                continue
-            second = group[1]
-            apart = (spans[first][1] + rules.MET1_SPACE <= spans[second][0]
-                     or spans[second][1] + rules.MET1_SPACE <= spans[first][0])
-            for index in range(len(used) + 2):
-                if apart and fits(index, spans[first]) and fits(index, spans[second]):
-                    take(index, first)
-                    take(index, second)
+            twisted = len(group) == 2 and spans[first][0] < 0 < spans[first][1]
+            for rank in range(len(used) + 2):
+                if twisted and fits(rank, spans[first]) and fits(rank + 1, spans[first]):
+                    take(rank, spans[first])
+                    take(rank + 1, spans[first])
+                    placed.append((group, rank, True))
                     break
-                if not apart and fits(index, spans[first]) and fits(index + 1, spans[second]):
-                    take(index, first)
-                    take(index + 1, second)
+                if not twisted and all(fits(rank, spans[net]) for net in group):
+                    for net in group:
+                        take(rank, spans[net])
+                    placed.append((group, rank, False))
                     break
         self.count = len(used)
 
-    def track_y(self, net):
+        for group, rank, twisted in placed:
+            index = rank if self.side == "above" else self.count - 1 - rank
+            if not twisted:
+                for net in group:
+                    self.pieces[net] = [(index, *spans[net])]
+                continue
+            if self.side != "above":
+                index -= 1
+            low, high = self.roles(group, points)
+            reach = spans[low][1]
+            self.pieces[low] = [(index, -reach, JOG), (index + 1, -JOG, reach)]
+            self.pieces[high] = [(index + 1, -reach, TRACK_END - BRIDGE), (index, BRIDGE - TRACK_END, reach)]
+            self.crossings.append((low, high, index))
+
+    def roles(self, pair, points):
+        """Which net of a twisted pair takes the met1 jog; the bridge's net needs every landing clear of it.
+
+        Where both could take either, the pair alternates from one crossover to the next, so neither net
+        carries every bridge.
+        """
+        bridged = [net for net in pair if all(abs(x) >= BRIDGE for x in points[net])]
+        if not bridged:
+            raise LayoutError(f"{self.name}: {pair[0]} and {pair[1]} both land within {BRIDGE} nm of the centre"
+                              " line, so neither can cross over the other there")
+        key = tuple(sorted(pair))
+        if len(bridged) == 2:
+            high = key[self.turns[key] % 2]
+            self.turns[key] += 1
+        else:
+            high = bridged[0]
+        low = pair[1] if high == pair[0] else pair[0]
+        return low, high
+
+    def piece(self, net, x):
+        """The piece of the net's track that an mcon or via at x lands on."""
+        best = max(self.pieces[net], key=lambda piece: min(x - piece[1], piece[2] - x))
+        if min(x - best[1], best[2] - x) < rules.MCON // 2 + rules.MCON_MET1_ENCLOSURE:
+            raise LayoutError(f"{self.name}: {net} at x = {x} nm lands on none of its met1")
+        return best
+
+    def track_y(self, net, x=0):
         if self.fixed:
             return self.fixed["y"]
-        return self.y + TRACK_PITCH // 2 + self.tracks[net][0] * TRACK_PITCH
+        return self.index_y(self.piece(net, x)[0])
+
+    def index_y(self, index):
+        return self.y + TRACK_PITCH // 2 + index * TRACK_PITCH
 
 
 class Spacer:
@@ -195,8 +275,8 @@ class Floorplan:
     """Rows stacked bottom to top, each between a channel below (sources, drains, taps) and one above (gates).
 
     li straps run from the devices to their net's met1 track, and a net found in more than one
-    channel gets one vertical met2 line through all of them. A matched pair sits in a guard ring
-    together with its two channels.
+    channel gets vertical met2 lines through all of them, placed mirror-symmetric about x = 0.
+    A matched pair sits in a guard ring together with its two channels.
     """
 
     def __init__(self, name, kit, mirror=None):
@@ -207,11 +287,13 @@ class Floorplan:
         self.stack = []
         self.rings = []
         self.matched = []
+        self.turns = defaultdict(int)
 
     def add(self, item):
         for channel in (item, getattr(item, "channel", None)):
             if isinstance(channel, Channel):
                 channel.mirror = self.mirror
+                channel.turns = self.turns
         item.order = len(self.stack)
         self.stack.append(item)
         return item
@@ -233,7 +315,7 @@ class Floorplan:
         for element in elements:
             placed.append((element, x))
             x += element.length + rules.DIFF_SPACE
-        below = self.add(Channel(f"{name}_below"))
+        below = self.add(Channel(f"{name}_below", side="below"))
         row = self.add(Row(name, placed, below, None, well))
         row.above = self.add(Channel(f"{name}_above"))
         row.distribute()
@@ -242,7 +324,10 @@ class Floorplan:
     # routing
 
     def route(self):
-        """met2 columns for every net in more than one channel: unpaired nets near x = 0, mirrored pairs at +x and -x."""
+        """met2 lines for every net in more than one channel, mirrored about x = 0 and clear of the centre.
+
+        A net that is its own mirror image gets a line each side; a pair's lines sit at +x and -x.
+        """
         members = defaultdict(list)
         for channel in self.channels():
             for net in channel.nets():
@@ -254,22 +339,23 @@ class Floorplan:
         singles = sorted(net for net in spanning if mirror.get(net) not in spanning)
         pairs = sorted(net for net in spanning if mirror.get(net) in spanning and net < mirror[net])
         for net in singles:
-            low, high, lo, hi = self.reach(net, spanning[net])
-            x = self.free_column(0 if lo <= 0 <= hi else snap((lo + hi) // 2), lo, hi, low, high, occupied, net)
-            chosen[net] = x
-            occupied.append((x, low, high))
+            one = self.reach(net, spanning[net])
+            x = self.free_pair(CENTRE_CLEAR, one, one, occupied, net)
+            chosen[net] = [-x, x]
+            occupied.append((x, one[0], one[1]))
+            occupied.append((-x, one[0], one[1]))
         for net in pairs:
             partner = mirror[net]
             one, other = self.reach(net, spanning[net]), self.reach(partner, spanning[partner])
             xs = [terminal.x for channel in spanning[net] for terminal in channel.terminals if terminal.net == net]
             preferred = snap(sum(xs) // len(xs)) if xs else 0
             x = self.free_pair(preferred, one, other, occupied, net)
-            chosen[net], chosen[partner] = x, -x
+            chosen[net], chosen[partner] = [x], [-x]
             occupied.append((x, one[0], one[1]))
             occupied.append((-x, other[0], other[1]))
-        for net, x in chosen.items():
+        for net, xs in chosen.items():
             for channel in spanning[net]:
-                channel.landings[net] = x
+                channel.landings[net].extend(xs)
         for channel in self.channels():
             channel.assign()
         return chosen
@@ -290,21 +376,13 @@ class Floorplan:
     def clear(x, low, high, occupied):
         return all(abs(x - other) >= LINE_PITCH for other, a, b in occupied if a <= high and low <= b)
 
-    def free_column(self, preferred, lo, hi, low, high, occupied, net):
-        for x in candidates(preferred):
-            if lo <= x <= hi and self.clear(x, low, high, occupied):
-                return x
-        raise LayoutError(f"no free met2 column for net {net}")
-
     def free_pair(self, preferred, one, other, occupied, net):
         for x in candidates(preferred):
-            if not (one[2] <= x <= one[3] and other[2] <= -x <= other[3]):
-                continue
-            if one[0] <= other[1] and other[0] <= one[1] and abs(2 * x) < LINE_PITCH:
+            if abs(x) < CENTRE_CLEAR or not (one[2] <= x <= one[3] and other[2] <= -x <= other[3]):
                 continue
             if self.clear(x, one[0], one[1], occupied) and self.clear(-x, other[0], other[1], occupied):
                 return x
-        raise LayoutError(f"no free pair of met2 columns for net {net} and {self.mirror[net]}")
+        raise LayoutError(f"no free pair of met2 columns for net {net} and {self.mirror.get(net, net)}")
 
     def position(self, channel):
         for item in self.stack:
@@ -331,32 +409,48 @@ class Floorplan:
         rows = {item.order: item for item in self.stack if isinstance(item, Row)}
         for channel in self.channels():
             if not channel.fixed:
-                for net, (index, x0, x1) in channel.tracks.items():
-                    yc = channel.track_y(net)
-                    canvas.box("met1", x0, yc - half, x1, yc + half)
+                for net, pieces in channel.pieces.items():
+                    for index, x0, x1 in pieces:
+                        yc = channel.index_y(index)
+                        canvas.box("met1", x0, yc - half, x1, yc + half)
+                for _, _, index in channel.crossings:
+                    self.crossover(channel.index_y(index), channel.index_y(index + 1))
             for terminal in channel.terminals:
                 self.strap(channel, terminal, rows)
-        for net, x in self.lines().items():
-            ys = [channel.track_y(net) for channel in self.channels() if net in channel.landings]
-            for yc in ys:
-                canvas.square("via", x, yc, rules.VIA)
-            canvas.box("met2", x - LINE_WIDTH // 2, min(ys) - LINE_END, x + LINE_WIDTH - LINE_WIDTH // 2,
-                       max(ys) + LINE_END)
+        for net, xs in self.lines().items():
+            for x in xs:
+                ys = [channel.track_y(net, x) for channel in self.channels() if x in channel.landings.get(net, ())]
+                for yc in ys:
+                    canvas.square("via", x, yc, rules.VIA)
+                canvas.box("met2", x - LINE_WIDTH // 2, min(ys) - LINE_END, x + LINE_WIDTH - LINE_WIDTH // 2,
+                           max(ys) + LINE_END)
         for ring in self.rings:
             ring.draw(canvas)
         self.merge_wells()
 
+    def crossover(self, lower, upper):
+        """The met1 jog of the lower net and the met2 bridge of the upper one between tracks at lower and upper."""
+        canvas = self.canvas
+        half = TRACK_WIDTH // 2
+        canvas.box("met1", -JOG, lower - half, JOG, upper + half)
+        canvas.square("via", -BRIDGE, upper, rules.VIA)
+        canvas.square("via", BRIDGE, lower, rules.VIA)
+        band = LINE_WIDTH // 2
+        canvas.box("met2", -BRIDGE - BRIDGE_PAD, lower - band, -BRIDGE + BRIDGE_PAD, upper + band)
+        canvas.box("met2", -BRIDGE - BRIDGE_PAD, lower - band, BRIDGE + BRIDGE_PAD, lower + band)
+
     def lines(self):
-        found = {}
+        found = defaultdict(list)
         for channel in self.channels():
-            found.update(channel.landings)
+            for net, xs in channel.landings.items():
+                found[net].extend(x for x in xs if x not in found[net])
         return found
 
     def strap(self, channel, terminal, rows):
         """li from an element's strap end to its track, with an mcon on the track."""
         canvas = self.canvas
         half = rules.LI_WIDTH // 2
-        yc = channel.track_y(terminal.net)
+        yc = channel.track_y(terminal.net, terminal.x)
         row = next(row for row in rows.values() if channel in (row.below, row.above))
         end = row.diffusion_y + terminal.y
         if terminal.side == "below":
@@ -374,9 +468,9 @@ class Floorplan:
     def label_ports(self, ports):
         for port in ports:
             for channel in self.channels():
-                if port in channel.tracks and not channel.fixed:
-                    index, x0, x1 = channel.tracks[port]
-                    label(self.canvas, "met1", port, snap((x0 + x1) // 2), channel.track_y(port))
+                if port in channel.pieces and not channel.fixed:
+                    index, x0, x1 = channel.pieces[port][0]
+                    label(self.canvas, "met1", port, snap((x0 + x1) // 2), channel.index_y(index))
                     break
             else:
                 raise LayoutError(f"port {port} reaches no met1 track")
@@ -403,7 +497,7 @@ def matched_row(plan, name, first, second, dummies, ring_net):
     skirt = width + RING_CLEARANCE
 
     plan.add(Spacer(skirt))
-    below = plan.add(Channel(f"{name}_below", allowed=(lo, hi)))
+    below = plan.add(Channel(f"{name}_below", allowed=(lo, hi), side="below"))
     placed = plan.add(Row(name, [(row, x)], below, None, well=None))
     placed.above = plan.add(Channel(f"{name}_above", allowed=(lo, hi)))
     placed.distribute()
