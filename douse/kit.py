@@ -7,10 +7,12 @@ from pathlib import Path
 KITS = {"sky130": "sky130A"}
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 DEVICES = {
-    "nfet_01v8_lvt": {"polarity": "n", "min_l": 0.35, "min_w": 0.42},
+    "nfet_01v8_lvt": {"polarity": "n", "min_l": 0.15, "min_w": 0.42},
     "pfet_01v8_lvt": {"polarity": "p", "min_l": 0.35, "min_w": 0.42},
     "nfet_03v3_nvt": {"polarity": "n", "min_l": 0.5, "min_w": 0.42},
 }
+# Our own floor on every L, above the kit's 0.15 um for nfet_01v8_lvt
+MIN_L = 0.35
 # Every PMOS that sits off with its gate at its source is at least this long, to keep leakage at 125 C low.
 LOGIC_PMOS_MIN_L = 1.0
 
@@ -47,3 +49,9 @@ def open_kit(name="sky130", pdk_root=None):
     if not (root / "libs.tech" / "combined" / "sky130.lib.spice").is_file():
         raise KitError(f"the kit {name} is not installed under {root.parent} (set PDK_ROOT)")
     return Kit(name, root)
+
+
+def least_length(device):
+    if device not in DEVICES:
+        raise KitError(f"unknown device {device!r}; Douse draws {', '.join(DEVICES)}")
+    return max(DEVICES[device]["min_l"], MIN_L)

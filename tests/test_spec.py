@@ -51,3 +51,18 @@ def test_kit_without_models_fails(tmp_path):
 def test_unknown_corner_fails():
     with pytest.raises(KitError, match="unknown corner"):
         open_kit().model_lines("xx")
+
+
+def test_own_length_floor_lies_above_the_kit_minimum():
+    from douse.kit import DEVICES, least_length
+
+    assert DEVICES["nfet_01v8_lvt"]["min_l"] == 0.15
+    assert least_length("nfet_01v8_lvt") == 0.35
+    assert least_length("nfet_03v3_nvt") == 0.5
+
+
+def test_length_floor_of_an_unknown_device_fails():
+    from douse.kit import least_length
+
+    with pytest.raises(KitError, match="unknown device"):
+        least_length("nokit_nfet")

@@ -2,10 +2,8 @@
 
 from dataclasses import dataclass, field
 
-from douse.kit import DEVICES, LOGIC_PMOS_MIN_L, KitError
+from douse.kit import DEVICES, LOGIC_PMOS_MIN_L, KitError, least_length
 
-# Our own floor on every L, above the kit's 0.15 um for nfet_01v8_lvt
-MIN_L = 0.35
 # Contacted diffusion length beside a gate, for junction areas and perimeters
 DIFFUSION_UM = 0.29
 
@@ -70,7 +68,7 @@ def check(subckt, off_pmos=()):
         if one.device not in DEVICES:
             raise KitError(f"{subckt.name}/{one.name}: unknown device {one.device!r}")
         limits = DEVICES[one.device]
-        least_l = max(limits["min_l"], MIN_L)
+        least_l = least_length(one.device)
         if one.l < least_l - 1e-9:
             raise NetlistError(f"{subckt.name}/{one.name}: L = {one.l} um is under the minimum {least_l} um")
         if one.w < limits["min_w"] - 1e-9:

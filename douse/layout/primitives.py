@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from douse.kit import DEVICES, KITS, KitError
+from douse.kit import DEVICES, KITS, KitError, least_length
 from douse.layout import rules
 
 
@@ -252,8 +252,8 @@ def finger_row(device, w, l, columns, gates, column=None, kit="sky130"):
     limits = DEVICES[device]
     if isinstance(w, (int, float)) and not isinstance(w, bool) and w < limits["min_w"] - 1e-9:
         raise LayoutError(f"{device}: W = {w} um is under the kit's minimum {limits['min_w']} um")
-    if isinstance(l, (int, float)) and not isinstance(l, bool) and l < limits["min_l"] - 1e-9:
-        raise LayoutError(f"{device}: L = {l} um is under the minimum {limits['min_l']} um")
+    if isinstance(l, (int, float)) and not isinstance(l, bool) and l < least_length(device) - 1e-9:
+        raise LayoutError(f"{device}: L = {l} um is under the minimum {least_length(device)} um")
     width, length = nm(w, f"{device} W"), nm(l, f"{device} L")
     if column is None:
         spacing = INNER_COLUMN
