@@ -335,18 +335,24 @@ class Tap:
             canvas.well(x, y, x + self.width, y + self.height)
 
 
-def tap(polarity, net, width=None, height=None):
+def tap_band(kind, polarity, net, width):
+    """Checks shared by taps and rings: the polarity, the net and the band's width in nm."""
     if polarity not in ("n", "p"):
-        raise LayoutError(f"a tap is 'p' (substrate) or 'n' (n-well), not {polarity!r}")
-    check_net(net, "a tap")
-    width = TAP_WIDTH if width is None else nm(width, "tap width")
-    height = TAP_MIN_HEIGHT if height is None else nm(height, "tap height")
+        raise LayoutError(f"a {kind} is 'p' (substrate) or 'n' (n-well), not {polarity!r}")
+    check_net(net, f"a {kind}")
+    width = TAP_WIDTH if width is None else nm(width, f"{kind} width")
     if width < TAP_WIDTH:
-        raise LayoutError(f"a tap {width} nm wide is under the {TAP_WIDTH} nm that licon.7 needs")
+        raise LayoutError(f"a {kind} {width} nm wide is under the {TAP_WIDTH} nm that licon.7 needs")
+    if width % (2 * rules.GRID):
+        raise LayoutError(f"a {kind} {width} nm wide does not centre its contacts on the grid")
+    return width
+
+
+def tap(polarity, net, width=None, height=None):
+    width = tap_band("tap", polarity, net, width)
+    height = TAP_MIN_HEIGHT if height is None else nm(height, "tap height")
     if height < TAP_MIN_HEIGHT:
         raise LayoutError(f"a tap {height} nm high is under the {TAP_MIN_HEIGHT} nm that licon.5a needs")
-    if width % (2 * rules.GRID):
-        raise LayoutError(f"a tap {width} nm wide does not centre its licon on the grid")
     return Tap(polarity, net, width, height)
 
 
@@ -420,21 +426,14 @@ def spread(start, stop, pitch):
 
 def guard_ring(polarity, net, inner, clearance=None, width=None):
     """inner is the box (x0, y0, x1, y1) in nm that every enclosed shape keeps within."""
-    if polarity not in ("n", "p"):
-        raise LayoutError(f"a guard ring is 'p' (substrate) or 'n' (n-well), not {polarity!r}")
-    check_net(net, "a guard ring")
+    width = tap_band("guard ring", polarity, net, width)
     if len(inner) != 4 or not all(isinstance(value, int) and value % rules.GRID == 0 for value in inner):
         raise LayoutError(f"a guard ring needs an inner box of four grid points, not {inner!r}")
     if inner[2] <= inner[0] or inner[3] <= inner[1]:
         raise LayoutError(f"a guard ring's inner box {inner} is empty")
     clearance = RING_CLEARANCE if clearance is None else nm(clearance, "ring clearance")
-    width = TAP_WIDTH if width is None else nm(width, "ring width")
     if clearance < RING_CLEARANCE:
         raise LayoutError(f"a ring clearance of {clearance} nm is under the {RING_CLEARANCE} nm difftap.3 spacing")
-    if width < TAP_WIDTH:
-        raise LayoutError(f"a ring {width} nm wide is under the {TAP_WIDTH} nm that licon.7 needs")
-    if width % (2 * rules.GRID):
-        raise LayoutError(f"a ring {width} nm wide does not centre its contacts on the grid")
     return GuardRing(polarity, net, tuple(inner), clearance, width)
 
 
