@@ -11,7 +11,9 @@ make          # installs Douse into .venv and builds every netlist and layout in
 make test     # runs the tests
 ```
 
-`make signoff` then judges what was built, and `.ci/run` does all three as CI does.
+`make signoff` then judges what was built, and `.ci/run` does all three as CI does. After a deliberate change to a circuit, `make views` refreshes the committed netlists in `netlists/`, which signoff compares with every rebuild. `python3 -m douse.circuits.mismatch` repeats the Monte Carlo fit of the threshold mismatch that the comparator's sizing record cites.
+
+The design is described in `doc/comparator.rst`, and the review of the plan in `doc/design_review.rst`.
 
 The first command installs the Python packages that Douse imports (numpy, scipy, sympy, pandas, matplotlib, klayout and pytest) from PyPI into `.venv`. Every one of them is served there, so no replacement package is used.
 
