@@ -119,6 +119,11 @@ and under 0.02 uA at every other point. The nominal offset lies between -0.9 mV 
 -40 C) and +0.3 mV at the 15 points. The area is 302 um2 (15.2 um by 19.9 um) with 59.7 fF
 of wiring.
 
+Sign-off extracts wiring capacitance only. With wire resistance as well (``parasitics =
+"rc"``, 784 resistors from Magic) the nominal offset moved by at most 0.4 mV and the
+decision time grew by at most 0.5 ns at tt and ss at the three temperatures, while a bench
+run took 25 s instead of 3 s, which the 120 offset samples of CI can't afford.
+
 The bench was also run at fast and hot with a low supply (ff and fs at 125 C, 1.14 V) and
 at slow and cold with both supply ends (ss and sf at -40 C, 1.14 V and 1.26 V). The
 comparator decided in every case, in at most 19.6 ns, with a nominal offset within
