@@ -36,11 +36,6 @@ class Kit:
         section = corner + ("_mm" if mismatch else "")
         return [f".lib {self.models} {section}"]
 
-    def model_name(self, device):
-        if device not in DEVICES:
-            raise KitError(f"unknown device {device!r}; Douse draws {', '.join(DEVICES)}")
-        return f"sky130_fd_pr__{device}"
-
 
 def open_kit(name="sky130", pdk_root=None):
     if name not in KITS:
@@ -51,7 +46,16 @@ def open_kit(name="sky130", pdk_root=None):
     return Kit(name, root)
 
 
-def least_length(device):
+def known(device):
     if device not in DEVICES:
         raise KitError(f"unknown device {device!r}; Douse draws {', '.join(DEVICES)}")
+
+
+def least_length(device):
+    known(device)
     return max(DEVICES[device]["min_l"], MIN_L)
+
+
+def model_name(device):
+    known(device)
+    return f"sky130_fd_pr__{device}"

@@ -4,6 +4,7 @@ import argparse
 import math
 from pathlib import Path
 
+from douse.kit import model_name
 from douse.spice.run import SpiceError, run
 
 DEVICE = "nfet_01v8_lvt"
@@ -20,7 +21,7 @@ def deck(sizes=SIZES, count=COUNT, device=DEVICE):
         for index in range(count):
             node = f"g{size}_{index}"
             lines.append(f"i{node} 0 {node} {SQUARE_UA * w / l:g}u")
-            lines.append(f"x{node} {node} {node} 0 0 sky130_fd_pr__{device} L={l:g} W={w:g} nf=1")
+            lines.append(f"x{node} {node} {node} 0 0 {model_name(device)} L={l:g} W={w:g} nf=1")
     lines += [".control", "op"]
     nodes = [f"v(g{size}_{index})" for size in range(len(sizes)) for index in range(count)]
     lines += ["print " + " ".join(nodes[start:start + 20]) for start in range(0, len(nodes), 20)]

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from douse.kit import DEVICES, LOGIC_PMOS_MIN_L, KitError, least_length
+from douse.kit import DEVICES, LOGIC_PMOS_MIN_L, KitError, least_length, model_name
 
 # Contacted diffusion length beside a gate, for junction areas and perimeters
 DIFFUSION_UM = 0.29
@@ -90,10 +90,9 @@ def spice(subckt, header):
     lines = [f"* {line}" for line in header]
     lines.append(f".subckt {subckt.name} {' '.join(subckt.ports)}")
     for one in subckt.devices:
-        model = f"sky130_fd_pr__{one.device}"
         # The kit's models take W as the whole width and bin on W / nf.
         ad, as_, pd, ps = one.junctions()
-        lines.append(f"X{one.name} {one.d} {one.g} {one.s} {one.b} {model} L={one.l:g} W={one.total_w:g} nf={one.nf} "
+        lines.append(f"X{one.name} {one.d} {one.g} {one.s} {one.b} {model_name(one.device)} L={one.l:g} W={one.total_w:g} nf={one.nf} "
                      f"ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g}")
     lines.append(f".ends {subckt.name}")
     return "\n".join(lines) + "\n"
