@@ -29,6 +29,14 @@ class Spec:
             raise SpecError(f"{self.path}: no [{name}] section")
         return self.table[name]
 
+    @property
+    def corner_vdd(self):
+        """Supply of each process corner at sign-off, {corner: V}."""
+        found = self.section("supply").get("corner_vdd")
+        if found is None:
+            raise SpecError(f"{self.path}: [supply] has no corner_vdd")
+        return dict(found)
+
     def cell(self, role):
         cells = self.section("cells")
         if role not in cells:
@@ -70,4 +78,13 @@ def load(path):
         raise SpecError(f"{path}: vdd {supply['vdd']} lies outside {supply['vdd_min']} to {supply['vdd_max']}")
     if unknown := [corner for corner in supply["corners"] if corner not in CORNERS]:
         raise SpecError(f"{path}: unknown corners {unknown}")
+    if "corner_vdd" in supply:
+        supplies = supply["corner_vdd"]
+        if not isinstance(supplies, dict) or sorted(supplies) != sorted(supply["corners"]):
+            raise SpecError(f"{path}: [supply] corner_vdd must give the supply of each corner, "
+                            f"{', '.join(supply['corners'])}, not {supplies!r}")
+        for corner, value in supplies.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not supply["vdd_min"] <= value <= supply["vdd_max"]:
+                raise SpecError(f"{path}: [supply] corner_vdd.{corner} = {value!r} lies outside "
+                                f"{supply['vdd_min']} to {supply['vdd_max']}")
     return Spec(path, table)

@@ -66,3 +66,37 @@ def test_length_floor_of_an_unknown_device_fails():
 
     with pytest.raises(KitError, match="unknown device"):
         least_length("nokit_nfet")
+
+
+def test_worked_example_gives_a_supply_for_every_corner():
+    loaded = spec.load(ROOT / "specs" / "dsm2.toml")
+    assert loaded.corner_vdd == {"tt": 1.2, "ss": 1.14, "ff": 1.26, "sf": 1.2, "fs": 1.2}
+
+
+@pytest.mark.parametrize("supplies, words", [
+    ("{tt = 1.2, ss = 1.14}", "must give the supply of each corner"),
+    ("{tt = 1.2, ss = 1.14, ff = 1.26, sf = 1.2, fs = 1.2, xx = 1.2}", "must give the supply of each corner"),
+    ("{tt = 1.2, ss = 1.13, ff = 1.26, sf = 1.2, fs = 1.2}", "corner_vdd.ss = 1.13 lies outside"),
+    ("{tt = 1.2, ss = 1.14, ff = 1.27, sf = 1.2, fs = 1.2}", "corner_vdd.ff = 1.27 lies outside"),
+    ("{tt = 1.2, ss = 1.14, ff = 1.26, sf = \"1.2\", fs = 1.2}", "corner_vdd.sf"),
+])
+def test_bad_corner_supply_fails(tmp_path, supplies, words):
+    text = (ROOT / "specs" / "dsm2.toml").read_text()
+    old = "corner_vdd = {tt = 1.2, ss = 1.14, ff = 1.26, sf = 1.2, fs = 1.2}"
+    assert old in text
+    path = tmp_path / "dsm2.toml"
+    path.write_text(text.replace(old, f"corner_vdd = {supplies}"))
+    with pytest.raises(spec.SpecError, match=words):
+        spec.load(path)
+
+
+def test_corner_supply_at_the_range_ends_passes(tmp_path):
+    text = (ROOT / "specs" / "dsm2.toml").read_text()
+    path = tmp_path / "dsm2.toml"
+    path.write_text(text.replace("sf = 1.2, fs = 1.2}", "sf = 1.14, fs = 1.26}"))
+    assert spec.load(path).corner_vdd["fs"] == 1.26
+
+
+def test_missing_corner_supply_fails_where_it_is_read():
+    with pytest.raises(spec.SpecError, match="no corner_vdd"):
+        spec.load(CASES / "vdd_at_max.toml").corner_vdd
