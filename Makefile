@@ -3,14 +3,21 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
 
-.PHONY: all netlists layout views test signoff clean
+.PHONY: all gmid netlists layout views test signoff clean
 
-all: netlists layout
+all: gmid netlists layout
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
+
+# One ngspice run per corner, side by side on the available cores
+GMID := $(BUILD)/gmid/manifest.json
+$(GMID): $(VENV)/installed $(SPEC) $(wildcard douse/gmid/*.py douse/spice/*.py) douse/circuits/mismatch.py douse/kit.py
+	$(PYTHON) -m douse gmid $(SPEC) --out $(BUILD)/gmid
+
+gmid: $(GMID)
 
 netlists: $(VENV)/installed
 	$(PYTHON) -m douse netlists $(SPEC) --out $(BUILD)/netlists
@@ -22,7 +29,7 @@ layout: netlists
 views: netlists
 	cp $(BUILD)/netlists/*.spice netlists/
 
-test: $(VENV)/installed
+test: $(VENV)/installed $(GMID)
 	$(PYTHON) -m pytest -q
 
 signoff: all

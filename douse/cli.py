@@ -1,4 +1,4 @@
-"""Command line: douse netlists|layout SPEC --out DIR."""
+"""Command line: douse netlists|layout|gmid SPEC --out DIR."""
 
 import argparse
 import sys
@@ -6,12 +6,15 @@ from pathlib import Path
 
 from douse import spec as specification
 from douse.circuits.netlist import NetlistError
+from douse.gmid.grid import GridError
+from douse.gmid.table import TableError
 from douse.kit import KitError
 from douse.layout.primitives import LayoutError
 from douse.spec import SpecError
+from douse.spice.run import SpiceError
 
 
-def netlists(spec, out):
+def netlists(spec, out, jobs=None):
     from douse.circuits import cells
 
     out.mkdir(parents=True, exist_ok=True)
@@ -20,7 +23,7 @@ def netlists(spec, out):
         print(f"wrote {out / name}.spice")
 
 
-def layout(spec, out):
+def layout(spec, out, jobs=None):
     from douse.layout import cells
 
     out.mkdir(parents=True, exist_ok=True)
@@ -28,7 +31,17 @@ def layout(spec, out):
         print(f"wrote {path}")
 
 
-COMMANDS = {"netlists": netlists, "layout": layout}
+def gmid(spec, out, jobs=None):
+    import time
+
+    from douse.gmid.build import build
+
+    started = time.monotonic()
+    build(spec, out, jobs=jobs)
+    print(f"wrote the gm/ID tables in {out} in {time.monotonic() - started:.0f} s")
+
+
+COMMANDS = {"netlists": netlists, "layout": layout, "gmid": gmid}
 
 
 def main(argv=None):
@@ -36,10 +49,13 @@ def main(argv=None):
     parser.add_argument("command", choices=sorted(COMMANDS))
     parser.add_argument("spec", type=Path)
     parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--jobs", type=int, help="simulations run side by side (default: one per core)")
     args = parser.parse_args(argv)
+    if args.jobs is not None and args.jobs < 1:
+        parser.error("--jobs must be at least 1")
     try:
-        COMMANDS[args.command](specification.load(args.spec), args.out)
-    except (SpecError, KitError, NetlistError, LayoutError) as error:
+        COMMANDS[args.command](specification.load(args.spec), args.out, args.jobs)
+    except (SpecError, KitError, NetlistError, LayoutError, GridError, SpiceError, TableError) as error:
         print(f"douse: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,0 +1,1 @@
+"""gm/ID tables of the kit devices: batch sweeps, lookup, switch data and plots."""
