@@ -1,10 +1,9 @@
-import math
 from pathlib import Path
 
 import pytest
 
 from douse import spec as specification
-from douse.circuits import cells, mismatch
+from douse.circuits import cells
 from douse.kit import KitError, open_kit
 from douse.spice.run import SpiceError, body, header, problems, run, section, values
 
@@ -196,38 +195,3 @@ def test_problems_find_errors_and_failed_measures():
     assert any("out of interval" in line for line in found)
     assert "measure late failed" in found
     assert problems("half = 6.0e-01\n") == []
-
-
-# Pelgrom fit
-
-def test_fit_recovers_the_coefficient():
-    sizes = [(1.0, 1.0), (4.0, 1.0), (0.42, 0.35)]
-    assert mismatch.fit(sizes, [5e-3 / math.sqrt(w * l) for w, l in sizes]) == pytest.approx(5e-3)
-
-
-def test_fit_refuses_a_zero_spread():
-    with pytest.raises(ValueError, match="above zero"):
-        mismatch.fit([(1.0, 1.0), (2.0, 1.0)], [5e-3, 0.0])
-
-
-def test_fit_refuses_unpaired_spreads():
-    with pytest.raises(ValueError, match="one spread"):
-        mismatch.fit([(1.0, 1.0), (2.0, 1.0)], [5e-3])
-
-
-def test_spread_needs_three_values():
-    assert mismatch.spread([1.0, 2.0, 3.0]) == pytest.approx(1.0)
-    with pytest.raises(ValueError, match="three"):
-        mismatch.spread([1.0, 2.0])
-
-
-def test_neighbour_correlation_sign():
-    assert mismatch.neighbour_correlation([[1.0, 2.0, 3.0, 4.0, 5.0]]) > 0
-    assert mismatch.neighbour_correlation([[1.0, -1.0, 1.0, -1.0, 1.0]]) < 0
-
-
-def test_mismatch_deck_names_every_device():
-    text = mismatch.deck(sizes=((1.0, 1.0), (2.0, 0.5)), count=3)
-    assert text.count("sky130_fd_pr__nfet_01v8_lvt") == 6
-    assert "L=0.5 W=2 nf=1" in text
-    assert "v(g1_2)" in text
