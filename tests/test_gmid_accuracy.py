@@ -7,12 +7,10 @@ import pytest
 from douse import spec as specification
 from douse.circuits.netlist import Mos
 from douse.gmid.grid import grid
-from douse.gmid.table import TableError, load
 from douse.kit import DEVICES, model_name
 from douse.spice.run import run
 
 ROOT = Path(__file__).resolve().parents[1]
-TABLES = ROOT / "build" / "gmid"
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "gmid_accuracy.toml").read_text())
 RUNS = [(corner, temp) for corner in CASES["corners"] for temp in CASES["temps"]]
 ROUND_TRIPS = [(case, index) for case in CASES["lookup"] for index in range(len(case["gm_id"]))]
@@ -82,14 +80,6 @@ def simulate(transistors, folder, corner, temp, fingers=True):
     figures = run(text, folder, corner=corner, temp=temp, want=[f"{each}[id]" for group in probes.values() for each in group])
     return {name: {quantity: sum(figures[f"{each}[{quantity}]".lower()] for each in group) for quantity in ("id", "gm")}
             for name, group in probes.items()}
-
-
-@pytest.fixture(scope="module")
-def tables():
-    try:
-        return load(TABLES)
-    except TableError as error:
-        pytest.fail(f"the accuracy test needs the built gm/ID tables: {error}")
 
 
 @pytest.fixture(scope="module")

@@ -19,14 +19,6 @@ MARGIN = 0.05
 
 
 @pytest.fixture(scope="module")
-def tables():
-    try:
-        return load(TABLES)
-    except TableError as error:
-        pytest.fail(f"these tests need the built gm/ID tables: {error}")
-
-
-@pytest.fixture(scope="module")
 def spec():
     return specification.load(ROOT / "specs" / "dsm2.toml")
 

@@ -1,6 +1,5 @@
 import json
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -17,14 +16,6 @@ from douse.spice.run import SpiceError, run
 
 ROOT = Path(__file__).resolve().parents[1]
 TINY = ROOT / "tests" / "cases" / "gmid_tiny.toml"
-
-
-def tiny(tmp_path, old="", new=""):
-    text = TINY.read_text()
-    assert old in text
-    path = tmp_path / "tiny.toml"
-    path.write_text(text.replace(old, new, 1))
-    return specification.load(path)
 
 
 @pytest.fixture(scope="module")
@@ -58,15 +49,15 @@ def test_worked_example_grid_reaches_the_supply_and_below_zero():
     ("widths = [1.0]", "widths = [0.4]", "under 0.42", GridError),
     ("widths = [1.0]", "widths = []", "list of numbers", GridError),
 ])
-def test_bad_grid_fails(tmp_path, old, new, words, error):
+def test_bad_grid_fails(old, new, words, error, edited):
     with pytest.raises(error, match=words):
-        grid(tiny(tmp_path, old, new))
+        grid(edited(TINY, old, new))
 
 
-def test_grid_just_at_its_limits_passes(tmp_path):
-    found = grid(tiny(tmp_path, "nfet_01v8_lvt = [0.5, 1.0]", "nfet_01v8_lvt = [0.35, 1.0]"))
+def test_grid_just_at_its_limits_passes(edited):
+    found = grid(edited(TINY, "nfet_01v8_lvt = [0.5, 1.0]", "nfet_01v8_lvt = [0.35, 1.0]"))
     assert found.lengths["nfet_01v8_lvt"] == (0.35, 1.0)
-    found = grid(tiny(tmp_path, "widths = [1.0]", "widths = [0.42]"))
+    found = grid(edited(TINY, "widths = [1.0]", "widths = [0.42]"))
     assert found.widths == (0.42,)
 
 
@@ -126,11 +117,11 @@ def test_white_noise_lies_near_four_kt_gm(built):
     assert 0.5 < gamma < 2.5
 
 
-def test_failed_run_leaves_no_table_behind(tmp_path):
+def test_failed_run_leaves_no_table_behind(tmp_path, edited):
     out = tmp_path / "gmid"
     out.mkdir()
     (out / "manifest.json").write_text("{}")
-    bad = tiny(tmp_path, "pfet_01v8_lvt = [0.5, 1.0]", "nfet_03v3_nvt = [0.5, 0.95]")
+    bad = edited(TINY, "pfet_01v8_lvt = [0.5, 1.0]", "nfet_03v3_nvt = [0.5, 0.95]")
     with pytest.raises(SpiceError, match="could not find a valid modelname"):
         build(bad, out, jobs=2, extras=False)
     assert not out.exists() and not (tmp_path / "gmid.partial").exists()
@@ -152,11 +143,11 @@ def test_short_raw_file_fails_the_corner(tmp_path):
         sweep.table(found, folder)
 
 
-def test_sweep_at_other_bias_than_the_grid_fails(tmp_path):
+def test_sweep_at_other_bias_than_the_grid_fails(tmp_path, edited):
     folder = tmp_path / "tt"
     run(sweep.deck(grid(specification.load(TINY))), folder, corner="tt", temp=27)
     with pytest.raises(SpiceError, match="sweeps, not"):
-        sweep.table(grid(tiny(tmp_path, "vsb = [0.0, 1.26]", "vsb = [0.0, 1.2, 1.26]")), folder)
+        sweep.table(grid(edited(TINY, "vsb = [0.0, 1.26]", "vsb = [0.0, 1.2, 1.26]")), folder)
 
 
 # raw files
@@ -259,9 +250,9 @@ def test_table_matches_a_separate_run_of_one_device(built, tmp_path, device, sig
     ('kit = "sky130"', 'kit = "nokit"', "unknown kit 'nokit'"),
     ('corners = ["tt", "ss"]', 'corners = ["tt", "nokit"]', "unknown corners"),
 ])
-def test_unknown_kit_or_corner_builds_nothing(tmp_path, old, new, words):
+def test_unknown_kit_or_corner_builds_nothing(tmp_path, old, new, words, edited):
     with pytest.raises(specification.SpecError, match=words):
-        build(tiny(tmp_path, old, new), tmp_path / "gmid", extras=False)
+        build(edited(TINY, old, new), tmp_path / "gmid", extras=False)
     assert not (tmp_path / "gmid").exists()
 
 

@@ -33,25 +33,12 @@ LEAKAGE_TOLERANCE = 0.10
 
 
 @pytest.fixture(scope="module")
-def tables():
-    return load(TABLES)
-
-
-@pytest.fixture(scope="module")
 def spec():
     return specification.load(ROOT / "specs" / "dsm2.toml")
 
 
 def named(spec, name):
     return next(one for one in gates(spec) if one.name == name)
-
-
-def case(tmp_path, old="", new=""):
-    text = CASE.read_text()
-    assert old in text
-    path = tmp_path / "case.toml"
-    path.write_text(text.replace(old, new, 1))
-    return specification.load(path)
 
 
 def card(name, device, d, g, s, b, w, l, nf):
@@ -168,9 +155,9 @@ def test_peak_lies_between_the_samples(tables, spec):
     ({"tt": 1.0, "ss": 4.0}, "tt", "ss"),
     ({"tt": 4.0, "ss": 1.0}, "ss", "tt"),
 ])
-def test_worst_corner_in_both_orders(tmp_path, scales, most_resistive, leakiest):
+def test_worst_corner_in_both_orders(tmp_path, scales, most_resistive, leakiest, edited):
     tables = synthetic(tmp_path / "tables", scales)
-    one = gates(case(tmp_path))[0]
+    one = gates(edited(CASE))[0]
 
     worst = worst_resistance(tables, one)
     assert worst.corner == most_resistive
@@ -255,8 +242,8 @@ def test_untabulated_size_fails(tables):
         worst_leakage(tables, PMOS, 4.0, 5.0)
 
 
-def test_single_finger_passes(tmp_path):
-    assert gates(case(tmp_path))[0].n.nf == 1
+def test_single_finger_passes(edited):
+    assert gates(edited(CASE))[0].n.nf == 1
 
 
 # Missing or garbled input
@@ -273,8 +260,8 @@ def test_single_finger_passes(tmp_path):
     ("p = {w = 4.0, l = 0.35, nf = 1}", "p = 4.0", r"p must be a table of w, l and nf"),
     ("about = \"smallest gate\"", "kind = \"tgate\"", r"\[switches.minimum\] has unknown keys kind"),
 ])
-def test_garbled_record_fails(tables, tmp_path, old, new, words):
-    spec = case(tmp_path, old, new)
+def test_garbled_record_fails(tables, tmp_path, old, new, words, edited):
+    spec = edited(CASE, old, new)
     with pytest.raises(SwitchError, match=words):
         write(tables, spec, tmp_path / "out")
     assert not (tmp_path / "out").exists()
@@ -317,9 +304,9 @@ def test_missing_tables_fail(tmp_path):
 
 # Files
 
-def test_files_of_the_synthetic_tables(tmp_path):
+def test_files_of_the_synthetic_tables(tmp_path, edited):
     tables = synthetic(tmp_path / "tables", {"tt": 1.0, "ss": 0.5})
-    spec = case(tmp_path)
+    spec = edited(CASE)
     paths = write(tables, spec, tmp_path / "out")
     assert [path.name for path in paths] == ["switches.csv", "switch_curves.csv", "switches.png", "leakage.csv"]
 
@@ -339,9 +326,9 @@ def test_files_of_the_synthetic_tables(tmp_path):
     assert np.allclose(leaks["id_a"], leaks["id_per_um_a"] * leaks["w_um"])
 
 
-def test_supply_outside_the_specification_fails(tmp_path):
+def test_supply_outside_the_specification_fails(tmp_path, edited):
     tables = synthetic(tmp_path / "tables", {"tt": 1.0, "ss": 0.5})
-    spec = case(tmp_path, "vdd_min = 1.14", "vdd_min = 1.15")
+    spec = edited(CASE, "vdd_min = 1.14", "vdd_min = 1.15")
     with pytest.raises(SwitchError, match="supply of ss, 1.14 V, lies outside"):
         write(tables, spec, tmp_path / "out")
     assert not (tmp_path / "out").exists()

@@ -14,14 +14,6 @@ NFET = "nfet_01v8_lvt"
 POINT = dict(device=NFET, corner="tt", temp=27, w=2, l=1.0, vgs=0.5, vds=0.6, vsb=0.0)
 
 
-@pytest.fixture(scope="module")
-def tables():
-    try:
-        return load(TABLES)
-    except TableError as error:
-        pytest.fail(f"these tests need the built gm/ID tables: {error}")
-
-
 def at(tables, **changes):
     return tables.at(**{**POINT, **changes})
 
