@@ -7,6 +7,7 @@ from pathlib import Path
 from douse import spec as specification
 from douse.circuits.netlist import NetlistError
 from douse.gmid.grid import GridError
+from douse.gmid.native import NativeError
 from douse.gmid.table import TableError
 from douse.kit import KitError
 from douse.layout.primitives import LayoutError
@@ -55,7 +56,9 @@ def main(argv=None):
         parser.error("--jobs must be at least 1")
     try:
         COMMANDS[args.command](specification.load(args.spec), args.out, args.jobs)
-    except (SpecError, KitError, NetlistError, LayoutError, GridError, SpiceError, TableError) as error:
+    # The switch, plot and mismatch code report a bad record or size as ValueError.
+    except (SpecError, KitError, NetlistError, LayoutError, GridError, SpiceError, TableError, NativeError,
+            ValueError) as error:
         print(f"douse: {error}", file=sys.stderr)
         return 2
     return 0

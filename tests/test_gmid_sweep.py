@@ -261,3 +261,14 @@ def test_kit_missing_under_its_root_builds_nothing(tmp_path, monkeypatch):
     with pytest.raises(KitError, match="not installed"):
         build(specification.load(TINY), tmp_path / "gmid", extras=False)
     assert not (tmp_path / "gmid").exists()
+
+
+def test_command_line_reports_a_bad_grid_and_builds_nothing(tmp_path, edited, capsys):
+    from douse.cli import main
+
+    bad = edited(TINY, "vsb = [0.0, 1.26]", "vsb = [0.3, 1.26]")
+    assert main(["gmid", str(bad.path), "--out", str(tmp_path / "gmid")]) == 2
+    assert "vsb must start at 0" in capsys.readouterr().err
+    assert not (tmp_path / "gmid").exists()
+    with pytest.raises(SystemExit):
+        main(["gmid", str(TINY), "--out", str(tmp_path / "gmid"), "--jobs", "0"])
