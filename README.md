@@ -7,13 +7,13 @@ Douse turns a switched-capacitor delta-sigma modulator specification into sized 
 On a fresh machine of the project's kind, from the repository root:
 
 ```
-make          # installs Douse into .venv and builds every netlist and layout into build/
+make          # installs Douse into .venv and builds the gm/ID tables, every netlist and layout into build/
 make test     # runs the tests
 ```
 
-`make signoff` then judges what was built, and `.ci/run` does all three as CI does. After a deliberate change to a circuit, `make views` refreshes the committed netlists in `netlists/`, which signoff compares with every rebuild. `python3 -m douse.circuits.mismatch` repeats the Monte Carlo fit of the threshold mismatch that the comparator's sizing record cites.
+`make signoff` then judges what was built, and `.ci/run` does all three as CI does. The gm/ID tables (`make gmid`, about two minutes on two cores) land in `build/gmid`, with their plots, the switch and leakage data, the native-device report and the fitted mismatch coefficients; `doc/gmid.rst` describes them, and `python3 -m douse.gmid.benchmark specs/dsm2.toml` times the batch build against one model load per point. After a deliberate change to a circuit, `make views` refreshes the committed netlists in `netlists/`, which signoff compares with every rebuild. `python3 -m douse.circuits.mismatch` repeats the Monte Carlo fit of the threshold mismatch that the comparator's sizing record cites.
 
-The design is described in `doc/comparator.rst`, and the review of the plan in `doc/design_review.rst`.
+The design is described in `doc/gmid.rst` and `doc/comparator.rst`, and the review of the plan in `doc/design_review.rst`.
 
 The first command installs the Python packages that Douse imports (numpy, scipy, sympy, pandas, matplotlib, klayout and pytest) from PyPI into `.venv`. Every one of them is served there, so no replacement package is used.
 
@@ -23,7 +23,7 @@ Douse needs these tools on the PATH, and the SKY130 kit (sky130A) under `PDK_ROO
 
 | tool | used for |
 | --- | --- |
-| ngspice | testbenches, mismatch runs |
+| ngspice | gm/ID sweeps, testbenches, mismatch runs |
 | KLayout | the kit's DRC deck (through signoff) |
 | Magic and netgen | DRC, extraction and LVS (through signoff) |
 | signoff | the project's sign-off |
@@ -34,7 +34,7 @@ Douse needs these tools on the PATH, and the SKY130 kit (sky130A) under `PDK_ROO
 
 | folder | contents |
 | --- | --- |
-| douse/ | the package: specification, kit facts, netlist writer, layout, ngspice runner |
+| douse/ | the package: specification, kit facts, gm/ID tables, netlist writer, layout, ngspice runner |
 | specs/ | the worked example dsm2 and its sizing records |
 | netlists/ | the generated netlists, committed and compared with each rebuild |
 | benches/ | ngspice testbenches that signoff runs |
