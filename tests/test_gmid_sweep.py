@@ -175,23 +175,27 @@ def test_raw_reader_refuses_a_cut_file(tmp_path, kind):
         read(tmp_path / "cut.raw")
 
 
-def test_raw_reader_refuses_garbled_headers(tmp_path):
+HEADER = b"Title: x\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\t0\ta\tvoltage\nValues:\n 0 1\n"
+
+
+@pytest.mark.parametrize("old, new, words", [
+    (b"Variables: 1", b"Variables: two", "does not state its size"),
+    (b"Variables: 1", b"Variables: 2", "readable variables"),
+    (b" 0 1\n", b" 0 one\n", "no number"),
+    (b"Title: x\n", b"Title: x\nFlags: complex\n", "complex"),
+    (b"No. Points: 1\nVariables:\n\t0\ta\tvoltage\nValues:\n 0 1\n", b"", "no data"),
+])
+def test_raw_reader_refuses_garbled_headers(tmp_path, old, new, words):
+    assert old in HEADER
     garbled = tmp_path / "garbled.raw"
-    garbled.write_bytes(b"Title: x\nNo. Variables: two\nNo. Points: 1\nVariables:\n\t0\ta\tvoltage\nValues:\n 0 1\n")
-    with pytest.raises(RawError, match="does not state its size"):
+    garbled.write_bytes(HEADER.replace(old, new))
+    with pytest.raises(RawError, match=words):
         read(garbled)
-    garbled.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\ta\tvoltage\nValues:\n 0 1\n")
-    with pytest.raises(RawError, match="readable variables"):
-        read(garbled)
-    garbled.write_bytes(b"Title: x\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\t0\ta\tvoltage\nValues:\n 0 one\n")
-    with pytest.raises(RawError, match="no number"):
-        read(garbled)
-    garbled.write_bytes(b"Title: x\nFlags: complex\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\t0\ta\tvoltage\nValues:\n 0 1\n")
-    with pytest.raises(RawError, match="complex"):
-        read(garbled)
-    garbled.write_bytes(b"Title: x\nNo. Variables: 1\n")
-    with pytest.raises(RawError, match="no data"):
-        read(garbled)
+
+
+def test_raw_reader_reads_the_ungarbled_header_and_refuses_a_missing_file(tmp_path):
+    (tmp_path / "plain.raw").write_bytes(HEADER)
+    assert read(tmp_path / "plain.raw")[0]["a"] == pytest.approx([1.0])
     with pytest.raises(RawError, match="no raw file"):
         read(tmp_path / "absent.raw")
 
