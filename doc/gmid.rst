@@ -69,8 +69,11 @@ folder and any older one, so no stale table can be read as a result.
      - flicker noise of the drain current at 10 Hz and 1 kHz in A^2/Hz
 
 Noise is tabulated with the body at the source and vds above 0, which covers every device
-whose noise the budget counts (input pair, loads, tails, second stage). Elsewhere the noise
-columns are empty, and a lookup that asks for them there fails. At a few deep-triode points
+whose noise the budget counts (input pair, loads, tails, second stage) as long as the
+input pair's well is tied to its source. Elsewhere the noise columns are empty, and a
+lookup that asks for them there fails. A trial build (not committed) that ran the noise at
+every body voltage as well took 404 s on two cores, over the five minutes that the plan
+gives the tables and the build together, so the noise stops at zero body bias. At a few deep-triode points
 of nfet_03v3_nvt the kit's thermal noise comes out negative, so those entries are empty too.
 
 Why single fingers

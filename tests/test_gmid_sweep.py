@@ -79,7 +79,8 @@ def test_deck_sweeps_each_bias_once_and_mirrors_the_pmos():
     assert instances[2].startswith("x3 dp gp s bp sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 nf=1")
     assert text.count("\ndc vg -0.075 1.275 0.075\n") == len(found.vds) * len(found.vsb) * len(found.temps)
     # Noise runs at every gate voltage of every drain voltage above zero, with the body at the source.
-    assert text.count("\nnoise v(out) vg lin 2 10 1000 1\n") == len(found.noise_vds) * len(found.vgs) * len(found.temps)
+    analyses = len(found.noise_vds) * len(found.vgs) * len(found.temps)
+    assert text.count("\nnoise v(out) vg lin 2 10 1000 1\n") == analyses
     assert text.index("delete all") < text.index("noise v(out)") and "alter vb dc=0\n" in text
 
 
@@ -213,9 +214,10 @@ SINGLE = """{device} alone, op and noise
 vg g 0 dc {gate} ac 1
 vd d 0 dc {drain}
 vs s 0 dc 0
+vb b 0 dc {body}
 * output in A/sqrt(Hz): the channel noise current returns through vs
 hsense out 0 vs 1
-x1 d g s 0 sky130_fd_pr__{device} L={l} W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+x1 d g s b sky130_fd_pr__{device} L={l} W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .control
 op
 print @m.x1.msky130_fd_pr__{device}[cgg] @m.x1.msky130_fd_pr__{device}[cgs] @m.x1.msky130_fd_pr__{device}[cdd]
@@ -231,23 +233,28 @@ quit
 """
 
 
-@pytest.mark.parametrize("device, sign, l, vgs, tolerance", [
-    ("nfet_01v8_lvt", 1, 1.0, 0.6, 1e-3),
-    ("pfet_01v8_lvt", -1, 0.5, 0.675, 1e-3),
+@pytest.mark.parametrize("device, sign, l, vgs, vsb, tolerance", [
+    ("nfet_01v8_lvt", 1, 1.0, 0.6, 0.0, 1e-3),
+    ("pfet_01v8_lvt", -1, 0.5, 0.675, 0.0, 1e-3),
+    ("nfet_01v8_lvt", 1, 0.5, 0.9, 1.26, 1e-3),
     # Between gate-voltage points the table interpolates; 75 mV steps in this grid, 25 mV in the worked example.
-    ("nfet_01v8_lvt", 1, 1.0, 0.64, 0.05),
+    ("nfet_01v8_lvt", 1, 1.0, 0.64, 0.0, 0.05),
 ])
-def test_table_matches_a_separate_run_of_one_device(built, tmp_path, device, sign, l, vgs, tolerance):
-    deck = SINGLE.format(device=device, gate=sign * vgs, drain=sign * 0.6, l=l)
+def test_table_matches_a_separate_run_of_one_device(built, tmp_path, device, sign, l, vgs, vsb, tolerance):
+    deck = SINGLE.format(device=device, gate=sign * vgs, drain=sign * 0.6, body=-sign * vsb, l=l)
     direct = run(deck, tmp_path, corner="tt", temp=27)
-    table = load(built).at(device, "tt", 27, 1.0, l, vgs, 0.6, noise=True)
+    table = load(built).at(device, "tt", 27, 1.0, l, vgs, 0.6, vsb, noise=vsb == 0)
     probe = f"@m.x1.msky130_fd_pr__{device}"
     pairs = {"cgg": direct[f"{probe}[cgg]"], "cgs": -direct[f"{probe}[cgs]"], "cdd": direct[f"{probe}[cdd]"],
              "vth": direct[f"{probe}[vth]"], "vdsat": direct[f"{probe}[vdsat]"], "gmb": direct[f"{probe}[gmbs]"],
              "sid_white": direct["white"], "sid_flicker_10": direct["flicker_low"], "sid_flicker_1k": direct["flicker_high"]}
     for name, value in pairs.items():
-        assert table[name] == pytest.approx(value, rel=tolerance), name
-    assert table["sid_flicker_10"] > 50 * table["sid_flicker_1k"]
+        if name in table:
+            assert table[name] == pytest.approx(value, rel=tolerance), name
+    if vsb == 0:
+        assert table["sid_flicker_10"] > 50 * table["sid_flicker_1k"]
+    else:
+        assert "sid_white" not in table
 
 
 @pytest.mark.parametrize("old, new, words", [
