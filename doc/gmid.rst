@@ -235,7 +235,8 @@ Native devices
 nfet_03v3_nvt is used anywhere. Each place in the ``[native]`` record is worked out at
 every corner and temperature with the planned lvt device and with a native one. As M5, a
 native driver lowers the first-stage output so far that the NMOS load stack loses all room
-(-371 mV at sf, 125 C, against 38 mV with lvt). As the M3 cascode it gains nothing. In the
+(-371 mV at sf, 125 C, against 38 mV with lvt). As the M3 cascode it gains nothing, and
+with its gate at its source the native M3 still carries 41 uA to 179 uA at 125 C. In the
 sampling gate it buys 0.72 V of overdrive at mid-rail but leaks 4.5 uA at sf, 125 C. The
 native device therefore goes nowhere in dsm2 for now. The same report shows that the lvt
 NMOS stack keeps only 38 mV at sf, 125 C, which the OTA sizing must widen.

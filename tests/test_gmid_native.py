@@ -295,3 +295,14 @@ def test_tables_missing_a_file_fail(tables, tmp_path):
     (folder / "tt.pkl").symlink_to(TABLES / "tt.pkl")
     with pytest.raises(TableError, match="ss.pkl is missing from the tables"):
         load(folder)
+
+
+def test_stack_places_give_the_off_current_of_each_choice(written, tables):
+    # Hand reference from the lookup itself: the planned M5, five 2/0.5 um fingers, gate at source, 1.2 V across.
+    lvt = pick(written[1], "driver", "fs", 125.0, "lvt")
+    finger = tables.at("nfet_01v8_lvt", "fs", 125, 2.0, 0.5, 0.0, 1.2, 0.0)["id"]
+    assert lvt["off_current"] == pytest.approx(5 * finger, rel=1e-6)
+    for place in ("driver", "load_cascode"):
+        native = pick(written[1], place, "fs", 125.0, "native")
+        assert native["off_current"] > 100 * pick(written[1], place, "fs", 125.0, "lvt")["off_current"]
+    assert "| lvt off current | native off current |" in written[2]

@@ -274,9 +274,13 @@ def rows(tables, record):
                             if choice == "native":
                                 parts[place.role] = Part(NATIVE, place.native.w, place.native.l, place.native.nf,
                                                          parts[place.role].current)
-                            device = parts[place.role].device
+                            part = parts[place.role]
+                            device = part.device
                             points = stack_points(tables, parts, corner, temp, record.margin, record.vcm, memo)
                             values = slacks(points, vdd, record.margin)
+                            # With its gate at its source and the whole supply across it
+                            values["off_current"] = part.nf * tables.at(device, corner, temp, part.w, part.l, 0.0,
+                                                                        vdd, 0.0)["id"]
                         else:
                             part = place.native if choice == "native" else place.lvt
                             device = part.device
@@ -371,8 +375,10 @@ def report(record, found):
             lines += ["Headroom is the smaller of two slacks. The window is the room for VCMI over the PMOS tail, "
                       "input and cascode (with the cascode gate no lower than VSS), and the NMOS stack is the "
                       "room for M3 and M4 under the first-stage output, which sits at the gate-source voltage of "
-                      "M5.", "",
-                      "| corner | VDD | lvt | native |", "| --- | --- | --- | --- |"]
+                      "M5. The off current flows with the gate at the source and the supply across the device.",
+                      "",
+                      "| corner | VDD | lvt | native | lvt off current | native off current |",
+                      "| --- | --- | --- | --- | --- | --- |"]
         else:
             lines += [f"Headroom is the overdrive of the on switch at {place.node:g} V with its gate at VDD. The off "
                       f"current flows with the gate {-place.off[0]:g} V below the source and {place.off[1]:g} V "
@@ -385,7 +391,10 @@ def report(record, found):
                     for choice in CHOICES}
             lvt, native = worst(pair["lvt"]), worst(pair["native"])
             if place.kind == "stack":
-                lines.append(f"| {corner} | {vdd:g} V | {_stack_cell(lvt)} | {_stack_cell(native)} |")
+                leak_lvt, leak = (max(pair[choice], key=lambda row: row["off_current"]) for choice in CHOICES)
+                lines.append(f"| {corner} | {vdd:g} V | {_stack_cell(lvt)} | {_stack_cell(native)} "
+                             f"| {_amps(leak_lvt['off_current'])} ({leak_lvt['temp']:g} C) "
+                             f"| {_amps(leak['off_current'])} ({leak['temp']:g} C) |")
             else:
                 leak, leak_lvt = leakiest(pair["native"]), leakiest(pair["lvt"])
                 lines.append(f"| {corner} | {vdd:g} V | {_mv(lvt['headroom'])} ({lvt['temp']:g} C) "
