@@ -125,7 +125,7 @@ every bias off the grid, one to ten fingers, body bias on each NMOS) at tt and s
 and 125 C, built as single fingers. A miss is counted as the gate-voltage step that would
 move the device as far, and the limit is 4 mV, under which a factor of 2 cannot hide (it is
 at least 15 mV even at gm/ID = 44 /V). The worst misses below come from the tables that
-the CI script built at commit 0474ead on two cores, read by a scratch script (not
+the CI script built at commit ad470c2 on two cores, read by a scratch script (not
 committed) that repeats the test's comparisons.
 
 .. list-table:: Worst miss against the direct operating point
@@ -158,7 +158,7 @@ within 0.1 % on the grid and 5 % between gate-voltage points.
 Threshold mismatch
 ------------------
 
-Every figure from here on is from the files that the CI script built at commit 0474ead
+Every figure from here on is from the files that the CI script built at commit ad470c2
 on two cores.
 
 The build also fits a Pelgrom coefficient to each device from 100 single transistors at
@@ -244,10 +244,10 @@ NMOS stack keeps only 38 mV at sf, 125 C, which the OTA sizing must widen.
 Build time
 ----------
 
-In the CI run at commit 0474ead, on two cores, the five corners and the three mismatch
-fits took 62 s and the whole ``make gmid`` 116 s, with the plots, switch, leakage and
+In the CI run at commit ad470c2, on two cores, the five corners and the three mismatch
+fits took 63 s and the whole ``make gmid`` 124 s, with the plots, switch, leakage and
 native files taking the rest. ``python3 -m douse.gmid.benchmark specs/dsm2.toml`` times
-single points with a model load each and scales them to the same grid. Run at the same
-commit on two cores of its own, it measured 0.19 s for an operating point and 0.22 s with its noise analysis, so the
+single points with a model load each and scales them to the same grid. Run at commit
+0474ead on two cores of its own, it measured 0.19 s for an operating point and 0.22 s with its noise analysis, so the
 2,721,600 operating points of the grid (483,840 of them with noise) would take about 74 h
 that way.

@@ -11,7 +11,7 @@ make          # installs Douse into .venv and builds the gm/ID tables, every net
 make test     # runs the tests
 ```
 
-`make signoff` then judges what was built, and `.ci/run` does all three as CI does. The gm/ID tables (`make gmid`, about two minutes on two cores) land in `build/gmid`, with their plots, the switch and leakage data, the native-device report and the fitted mismatch coefficients; `doc/gmid.rst` describes them, and `python3 -m douse.gmid.benchmark specs/dsm2.toml` times the batch build against one model load per point. After a deliberate change to a circuit, `make views` refreshes the committed netlists in `netlists/`, which signoff compares with every rebuild. `python3 -m douse.circuits.mismatch` repeats the Monte Carlo fit of the threshold mismatch that the comparator's sizing record cites.
+`make signoff` then judges what was built, and `.ci/run` does all three as CI does. The gm/ID tables (`make gmid`, about two minutes on two cores) land in `build/gmid`, with their plots, the switch and leakage data, the native-device report and the fitted mismatch coefficients; `doc/gmid.rst` describes them, and `python3 -m douse.gmid.benchmark specs/dsm2.toml` times the batch build against one model load per point. After a deliberate change to a circuit, `make views` refreshes the committed netlists in `netlists/`, which signoff compares with every rebuild. `python3 -m douse.circuits.mismatch` repeats the Monte Carlo fit of the threshold mismatch that the comparator's sizing record cites, and `--device` fits the other two devices.
 
 The design is described in `doc/gmid.rst` and `doc/comparator.rst`, and the review of the plan in `doc/design_review.rst`.
 
