@@ -248,6 +248,6 @@ In the CI run at commit ad470c2, on two cores, the five corners and the three mi
 fits took 63 s and the whole ``make gmid`` 124 s, with the plots, switch, leakage and
 native files taking the rest. ``python3 -m douse.gmid.benchmark specs/dsm2.toml`` times
 single points with a model load each and scales them to the same grid. Run at commit
-0474ead on two cores of its own, it measured 0.19 s for an operating point and 0.22 s with its noise analysis, so the
-2,721,600 operating points of the grid (483,840 of them with noise) would take about 74 h
-that way.
+0474ead on two cores of its own, it measured 0.19 s for an operating point and 0.22 s
+with its noise analysis, so the 2,721,600 operating points of the grid (483,840 of them
+with noise) would take about 74 h that way.
