@@ -1,3 +1,5 @@
+# A small specification with the three [switches] records, written for the switch tests.
+
 name = "case"
 kit = "sky130"
 
