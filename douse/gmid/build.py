@@ -78,8 +78,7 @@ def _derived(spec, grid, tables, coefficients, folder, manifest):
     written = plots.write(tables, grid, folder)
 
     # The derived data reads the new tables through the same lookup as every later user does.
-    reader = Tables(folder, manifest)
-    reader._frames.update(tables)
+    reader = Tables(folder, manifest, frames=tables)
     written += switches.write(reader, spec, folder)
     written += native.write(reader, spec, folder)
     manifest["derived"] = [path.name for path in written]

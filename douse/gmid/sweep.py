@@ -67,22 +67,23 @@ def _check(condition, folder, words):
         raise SpiceError(f"{folder}: {words}")
 
 
+def _read(path):
+    try:
+        return read(path)
+    except RawError as error:
+        raise SpiceError(str(error)) from None
+
+
 def table(grid, folder):
     """Read one corner's raw files into a DataFrame with COLUMNS."""
     devices = grid.devices()
     vgs = np.array(grid.vgs)
     blocks = {name: [] for name in COLUMNS}
     for temp_index, temp in enumerate(grid.temps):
-        try:
-            plots = read(folder / f"dc{temp_index}.raw")
-        except RawError as error:
-            raise SpiceError(str(error)) from None
+        plots = _read(folder / f"dc{temp_index}.raw")
         _check(len(plots) == len(grid.vds) * len(grid.vsb), folder,
                f"dc{temp_index}.raw has {len(plots)} sweeps, not {len(grid.vds) * len(grid.vsb)}")
-        try:
-            noise = read(folder / f"noise{temp_index}.raw")
-        except RawError as error:
-            raise SpiceError(str(error)) from None
+        noise = _read(folder / f"noise{temp_index}.raw")
         _check(len(noise) == len(grid.noise_vds) * len(vgs), folder,
                f"noise{temp_index}.raw has {len(noise)} analyses, not {len(grid.noise_vds) * len(vgs)}")
 

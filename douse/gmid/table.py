@@ -51,11 +51,11 @@ def _bracket(points, value, what):
 class Tables:
     """The tables of one build folder. Frames are read on first use and checked against the manifest."""
 
-    def __init__(self, folder, manifest):
+    def __init__(self, folder, manifest, frames=None):
         self.folder = Path(folder)
         self.manifest = manifest
         self.grid = manifest["grid"]
-        self._frames = {}
+        self._frames = dict(frames or {})
         self._cubes = {}
 
     @property
@@ -167,7 +167,6 @@ class Tables:
     def lookup(self, device, corner, temp, gm_id, l, vds, vsb=0.0, w=None, noise=True):
         """Bias and figures of a transistor at gm/ID (1/V), per um of width where they scale with it."""
         w = max(self.grid["widths"]) if w is None else w
-        names = DC + (NOISE if noise else ())
         curves = self._curves(device, corner, temp, w, l, vds, vsb, ("id", "gm"))
         vgs_points = np.asarray(self.grid["vgs"])
         ratio = curves["gm"] / curves["id"]
@@ -192,7 +191,7 @@ class Tables:
         result = {"vgs": vgs, "gm_id": found["gm"] / found["id"], "id_w": found["id"] / w,
                   "gm_gds": found["gm"] / found["gds"], "ft": found["gm"] / (2 * math.pi * found["cgg"]),
                   "vdsat": found["vdsat"], "vth": found["vth"], "cgg_w": found["cgg"] / w}
-        result.update({f"{name}_w": found[name] / w for name in names if name in NOISE})
+        result.update({f"{name}_w": found[name] / w for name in NOISE if name in found})
         return result
 
 
