@@ -3,9 +3,9 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
 
-.PHONY: all gmid netlists layout views test signoff clean
+.PHONY: all gmid model netlists layout views test signoff clean
 
-all: gmid netlists layout
+all: gmid model netlists layout
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -18,6 +18,13 @@ $(GMID): $(VENV)/installed $(SPEC) $(wildcard douse/gmid/*.py douse/spice/*.py) 
 	$(PYTHON) -m douse gmid $(SPEC) --out $(BUILD)/gmid
 
 gmid: $(GMID)
+
+# Behavioural loop: SNDR, the formula comparison, the swing check and the cascade mode
+MODEL := $(BUILD)/model/model.md
+$(MODEL): $(GMID) $(SPEC) $(wildcard douse/model/*.py)
+	$(PYTHON) -m douse model $(SPEC) --tables $(BUILD)/gmid --out $(BUILD)/model
+
+model: $(MODEL)
 
 netlists: $(VENV)/installed
 	$(PYTHON) -m douse netlists $(SPEC) --out $(BUILD)/netlists

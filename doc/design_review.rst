@@ -37,16 +37,19 @@ First review
      - Quantization is taken from the loop at its worst tone, the sampled noise uses
        the pole-zero model's noise bandwidth, and Cs1 = 4 pF with Ci1 = 16 pF. The sndr
        bench judges three fixed coherent tones.
-     - Planned: pytest of the ideal loop at three tones, the budget test at 125 C and
-       the row sndr (``douse:model:loop``, ``douse:budget:allocation``).
+     - tests/test_model_loop.py holds the ideal loop at three tones (83.97 dB at
+       332 Hz misses, ``douse:model:ideal-332hz``). Planned: the budget test at 125 C
+       and the row sndr (``douse:budget:allocation``, ``dsm2:spec:sndr``).
    * - R3
      - With c1 = c2 = 0.5 the first integrator swings to 0.82 V differential at
        -6 dBFS and leaves M6 0.13 V at ss and 1.14 V.
      - high
      - c1 = 0.25 with one capacitor for sampling and DAC, c2 = 0.5 and b2 = 0.25, which
        keeps the noise transfer function and the ideal SNDR.
-     - Planned: swing check of the behavioural loop against the OTA output range from
-       the headroom check (``douse:model:loop``).
+     - The swing check of the behavioural loop (tests/test_model_swing.py) passes at
+       -6 dBFS against the range of the scratch second stage at ss, 1.14 V, 125 C, and
+       misses at full scale (``douse:model:full-scale-swing``). Planned: the range from
+       the headroom check (``douse:ota:sizing``).
    * - R4
      - A delay line of minimum-length logic PMOS leaks 21 uA to 36 uA at 1.26 V and
        125 C, which breaks supply_current.
@@ -63,16 +66,19 @@ First review
      - high
      - The settling budget uses that pole, and the sizing holds 1.8 MHz to 2 MHz at
        125 C or raises gm3 above gm1 with its noise budgeted.
-     - Planned: settle bench at 125 C and a unit test of the pole-zero model
-       (``douse:ota:pole-zero``, ``douse:cell:dsm2_int1``).
+     - The behavioural loop settles at that pole (tests/test_model_loop.py and the
+       ngspice comparison in tests/test_model_settling_spice.py). Planned: settle bench
+       at 125 C and a unit test of the pole-zero model (``douse:ota:pole-zero``,
+       ``douse:cell:dsm2_int1``).
    * - R6
      - A 2/0.35 and 4/0.35 transmission gate has 292 kOhm at 0.55 V at ss, -40 C,
        1.14 V, so sampling on Cs1 leaves a residue of millivolts that no row sees.
      - medium
      - The behavioural loop settles each sampling switch with its resistance from the
        gm/ID tables, and the row int1_sampling_residue holds the residue at 10 uV.
-     - Planned: settle bench and row sndr at ss, -40 C, 1.14 V
-       (``dsm2:spec:int1_sampling_residue``).
+     - The behavioural loop settles each sampling gate with its resistance from the
+       tables (tests/test_model_loop.py). Planned: settle bench and row sndr at ss,
+       -40 C, 1.14 V (``dsm2:spec:int1_sampling_residue``).
    * - R7
      - Against the ideal packet an OTA of exactly 60 dB never enters the 0.1 % band,
        and against its own final value a settling time of 1.93 us passes although
@@ -80,8 +86,9 @@ First review
      - medium
      - t_settle_us is taken against a run with a phase ten times longer, and the row
        int1_end_error takes the error at the end of phase 2 with 40 ns of non-overlap.
-     - Planned: settle bench at ss, -40 C, 1.14 V, and a test in which an OTA of
-       exactly 60 dB passes (``dsm2:spec:int1_end_error``).
+     - A behavioural OTA of exactly 60 dB with ample bandwidth passes the settling
+       time and keeps 80 dB (tests/test_model_loop.py). Planned: settle bench at ss,
+       -40 C, 1.14 V (``dsm2:spec:int1_end_error``).
    * - R8
      - The phase at the first unity crossing hardly depends on Cc, so Cc/4 may still
        pass, and a peaking non-dominant pair can cross unity again above gm3/Cc.

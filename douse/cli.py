@@ -1,4 +1,4 @@
-"""Command line: douse netlists|layout|gmid SPEC --out DIR."""
+"""Command line: douse netlists|layout|gmid|model SPEC --out DIR."""
 
 import argparse
 import sys
@@ -11,6 +11,7 @@ from douse.gmid.native import NativeError
 from douse.gmid.table import TableError
 from douse.kit import KitError
 from douse.layout.primitives import LayoutError
+from douse.model.integrator import ModelError
 from douse.spec import SpecError
 from douse.spice.run import SpiceError
 
@@ -42,7 +43,16 @@ def gmid(spec, out, jobs=None):
     print(f"wrote the gm/ID tables in {out} in {time.monotonic() - started:.0f} s")
 
 
-COMMANDS = {"netlists": netlists, "layout": layout, "gmid": gmid}
+def model(spec, out, jobs=None, tables=None):
+    from douse.model.build import build
+
+    report = build(spec, out, tables)
+    print(f"wrote the behavioural loop's figures in {out}; one record took {report.seconds:.2f} s")
+    for miss in report.misses:
+        print(f"miss: {miss}")
+
+
+COMMANDS = {"netlists": netlists, "layout": layout, "gmid": gmid, "model": model}
 
 
 def main(argv=None):
@@ -51,14 +61,16 @@ def main(argv=None):
     parser.add_argument("spec", type=Path)
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--jobs", type=int, help="simulations run side by side (default: one per core)")
+    parser.add_argument("--tables", type=Path, default=Path("build/gmid"), help="gm/ID tables, for douse model")
     args = parser.parse_args(argv)
     if args.jobs is not None and args.jobs < 1:
         parser.error("--jobs must be at least 1")
     try:
-        COMMANDS[args.command](specification.load(args.spec), args.out, args.jobs)
+        options = {"tables": args.tables} if args.command == "model" else {}
+        COMMANDS[args.command](specification.load(args.spec), args.out, args.jobs, **options)
     # The switch, plot and mismatch code report a bad record or size as ValueError.
     except (SpecError, KitError, NetlistError, LayoutError, GridError, SpiceError, TableError, NativeError,
-            ValueError) as error:
+            ModelError, ValueError) as error:
         print(f"douse: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,0 +1,96 @@
+import math
+from pathlib import Path
+
+import pandas as pd
+import pytest
+
+from douse import cli, spec as specification
+from douse.model import build, plan as record, swing
+from douse.model.integrator import ModelError
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "specs" / "dsm2.toml"
+
+
+@pytest.fixture(scope="module")
+def checked(tables):
+    spec = specification.load(SPEC)
+    return build.swing_check(spec, tables, record.read(spec))
+
+
+def test_range_at_the_swing_point_is_set_by_the_pmos_source(tables):
+    found = swing.output_range(tables, specification.load(SPEC), "ss", 125.0)
+    # M6 at 3 uA needs about 0.2 V at ss and 125 C, M5 about 0.07 V
+    assert found.high - found.vcm < found.vcm - found.low
+    assert found.differential == pytest.approx(2 * (found.high - found.vcm))
+    assert 0.4 < found.differential < 0.8
+
+
+def test_states_at_minus_6_dbfs_fit_the_range(checked):
+    frame, limit, _ = checked
+    chosen = frame[frame.level_dbfs == frame.level_dbfs.min()]
+    assert chosen.level_dbfs.iloc[0] == pytest.approx(-6.02, abs=0.01)
+    assert (chosen[["y1_max_v", "y2_max_v"]].max(axis=1) <= limit).all()
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: at full scale, the largest input the pins allow, a 1-bit loop "
+                                       "cannot follow and y2 grows to volts")
+def test_states_at_the_largest_allowed_input_fit_the_range(checked):
+    frame, limit, _ = checked
+    chosen = frame[frame.level_dbfs == 0.0]
+    assert len(chosen) == 3
+    assert (chosen[["y1_max_v", "y2_max_v"]].max(axis=1) <= limit).all()
+
+
+def test_swing_misses_name_both_levels_only_where_they_fail(checked):
+    _, _, misses = checked
+    assert misses and all("0.0 dBFS" in miss for miss in misses)
+
+
+def test_state_at_the_range_passes_and_just_past_fails():
+    assert swing.check({"y1": 0.581}, 0.581) == []
+    assert swing.check({"y1": 0.5811}, 0.581) == ["y1: 0.581 V reaches past the 0.581 V range"]
+
+
+@pytest.mark.parametrize("order", [("y1", "y2"), ("y2", "y1")])
+def test_largest_state_is_found_in_either_order(order):
+    values = {"y1": 0.41, "y2": 0.31}
+    assert swing.largest([(key, values[key]) for key in order]) == ("y1", 0.41)
+
+
+def test_state_that_is_not_finite_fails():
+    with pytest.raises(ModelError, match="not a finite number"):
+        swing.check({"y1": math.inf}, 0.5)
+
+
+def test_range_of_no_volts_fails():
+    with pytest.raises(ModelError, match="above 0"):
+        swing.check({"y1": 0.1}, 0.0)
+
+
+def frame(rows):
+    return pd.DataFrame([{"level_dbfs": level, "y1_max_v": first, "y2_max_v": 0.1, "range_v": 0.5}
+                         for level, first in rows])
+
+
+def test_fitting_level_stops_at_the_first_level_that_does_not_fit():
+    assert build.fitting_level(frame([(-6, 0.4), (-5, 0.45), (-4, 0.6), (-3, 0.4)])) == -5
+
+
+def test_fitting_level_reads_levels_in_order_whatever_the_rows():
+    assert build.fitting_level(frame([(-4, 0.6), (-5, 0.45), (-6, 0.4)])) == -5
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("current_ua = 3.0}\nsource", "current_ua = -3.0}\nsource", "current_ua must be a number above 0"),
+    ('source = {device = "pfet_01v8_lvt", w = 4.0, l = 1.0, nf = 1, current_ua = 3.0}', "", "source must be a table"),
+    ("w = 4.0, l = 1.0, nf = 1,", "w = 4.0, l = 1.0,", "has no nf"),
+])
+def test_garbled_output_stage_fails(tables, edited, old, new, words):
+    with pytest.raises(ModelError, match=words):
+        swing.output_range(tables, edited(SPEC, old, new), "ss", 125.0)
+
+
+def test_model_command_without_tables_fails(tmp_path, capsys):
+    assert cli.main(["model", str(SPEC), "--out", str(tmp_path / "model"), "--tables", str(tmp_path / "none")]) == 2
+    assert "no gm/ID tables" in capsys.readouterr().err
