@@ -11,7 +11,7 @@ from dataclasses import dataclass, fields, replace
 import numpy as np
 
 from douse.model import noise
-from douse.model.integrator import ModelError, ktc
+from douse.model.integrator import ModelError, ktc, remaining
 
 # Step of the table of the second integrator's sampling residue against y1
 RESIDUE_STEP = 0.002
@@ -96,13 +96,11 @@ def _residue(plan, conditions, stage, level):
     return (shares[0] + shares[1]) / 2
 
 
-def _settling(integrator, effects, time):
-    """(pole, share left at time, slew) of an integrator under the effects."""
-    # A zero pole with nothing left reads as settling at once, and keeps the loop's slew test finite
+def _settling(integrator, effects):
+    """(pole, lead, slew) of an integrator under the effects; an infinite pole settles at once."""
     if not effects.bandwidth:
-        return 0.0, 0.0, math.inf
-    pole = integrator.pole
-    return pole, integrator.lead * math.exp(-pole * time), integrator.ota.slew_v_per_s if effects.slew else math.inf
+        return math.inf, 1.0, math.inf
+    return integrator.pole, integrator.lead, integrator.ota.slew_v_per_s if effects.slew else math.inf
 
 
 def run(plan, u, effects=Effects(), conditions=Conditions(), seed=None):
@@ -140,15 +138,13 @@ def run(plan, u, effects=Effects(), conditions=Conditions(), seed=None):
 
     hold1, gain1 = first.static() if effects.gain else (1.0, 1.0)
     hold2, gain2 = second.static() if effects.gain else (1.0, 1.0)
-    pole1, left1, slew1 = _settling(first, effects, plan.phase)
-    pole2, left2, slew2 = _settling(second, effects, plan.phase)
-    lead1, lead2 = first.lead, second.lead
+    pole1, lead1, slew1 = _settling(first, effects)
+    pole2, lead2, slew2 = _settling(second, effects)
     range1, range2 = conditions.ranges if effects.range else (math.inf, math.inf)
     if not (range1 > 0 and range2 > 0):
         raise ModelError(f"an OTA output range is above 0 V, not {conditions.ranges!r}")
 
     c1, c2, b2, vref, phase = plan.c1, plan.c2, plan.b2, plan.vref, plan.phase
-    exp, copysign = math.exp, math.copysign
     inputs, shares, noises1, noises2, dacs2 = u.tolist(), share1.tolist(), noise1.tolist(), noise2.tolist(), dac2.tolist()
     bits, states1, states2 = [0.0] * count, [0.0] * count, [0.0] * count
     switching = effects.switches
@@ -162,14 +158,7 @@ def run(plan, u, effects=Effects(), conditions=Conditions(), seed=None):
         # First integrator
         sampled = x + (vref * previous - x) * shares[n] + noises1[n]
         target = hold1 * y1 + gain1 * c1 * (sampled - vref * v)
-        step = target - y1
-        size = abs(step)
-        if size * pole1 <= slew1:
-            error = step * left1
-        else:
-            slewing = (size - slew1 / pole1) / slew1
-            error = copysign(size - slew1 * phase if slewing >= phase else
-                             slew1 / pole1 * lead1 * exp(-pole1 * (phase - slewing)), step)
+        error = remaining(target - y1, pole1, lead1, slew1, phase)
         held = y1
 
         # Second integrator, which sampled y1 while the first one held
@@ -183,14 +172,7 @@ def run(plan, u, effects=Effects(), conditions=Conditions(), seed=None):
         else:
             sampled2 = held + noises2[n]
         target2 = hold2 * y2 + gain2 * (c2 * sampled2 - b2 * (vref * v + dacs2[n]))
-        step2 = target2 - y2
-        size2 = abs(step2)
-        if size2 * pole2 <= slew2:
-            error2 = step2 * left2
-        else:
-            slewing = (size2 - slew2 / pole2) / slew2
-            error2 = copysign(size2 - slew2 * phase if slewing >= phase else
-                              slew2 / pole2 * lead2 * exp(-pole2 * (phase - slewing)), step2)
+        error2 = remaining(target2 - y2, pole2, lead2, slew2, phase)
 
         y1 = min(max(target - error, -range1), range1)
         y2 = min(max(target2 - error2, -range2), range2)

@@ -2,12 +2,11 @@
 
 import math
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from douse.model.integrator import Integrator, ModelError, remaining
-from douse.spice.run import SPICEINIT, SpiceError, problems, values
+from douse.spice.run import SpiceError, execute, problems, values
 
 BENCH = Path(__file__).resolve().parents[2] / "benches" / "ideal_integrator.spice"
 PHASE = 1.913e-6
@@ -93,24 +92,11 @@ def parse(text):
 
 def simulate(text, folder, timeout=60):
     """Run a deck's text in folder and return what parse finds in its output."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    (folder / "run.sp").write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise SpiceError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"{folder / 'run.sp'}: ngspice took longer than {timeout} s") from None
-    output = done.stdout + "\n" + done.stderr
-    (folder / "run.log").write_text(output)
-    if done.returncode != 0:
-        raise SpiceError(f"{folder / 'run.sp'}: exit code {done.returncode}; " + "; ".join(problems(output)[:3]))
+    output = execute(text, folder, timeout)
     try:
         return parse(output)
     except SpiceError as error:
-        raise SpiceError(f"{folder / 'run.sp'}: {error}") from None
+        raise SpiceError(f"{Path(folder) / 'run.sp'}: {error}") from None
 
 
 def check(integrator: Integrator, signal, dac, folder, phase=PHASE, read=None, timeout=60):

@@ -4,6 +4,7 @@ import math
 import numbers
 from dataclasses import dataclass
 
+from douse.gmid import switches
 from douse.gmid.switches import supply
 from douse.model.integrator import ModelError
 
@@ -66,13 +67,10 @@ def output_range(tables, spec, corner, temp):
 
 def largest(items, what="state"):
     """(key, value) with the largest value, the first on a tie; a value that is not finite is refused."""
-    items = list(items)
-    if not items:
-        raise ModelError(f"no {what} to pick the largest from")
-    for key, value in items:
-        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-            raise ModelError(f"the {what} at {key} is {value!r}, not a finite number")
-    return max(items, key=lambda item: item[1])
+    try:
+        return switches.largest(items, what)
+    except switches.SwitchError as error:
+        raise ModelError(str(error)) from None
 
 
 def check(states, limit):

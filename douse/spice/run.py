@@ -93,6 +93,32 @@ def problems(text):
     return list(dict.fromkeys(found))
 
 
+def execute(text, folder, timeout=60):
+    """Run a deck's text in folder with the project's .spiceinit and return what ngspice printed.
+
+    Any ngspice error, failed measure, non-zero exit or time-out raises SpiceError.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (folder / "run.sp").write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{folder / 'run.sp'}: ngspice took longer than {timeout} s") from None
+    output = done.stdout + "\n" + done.stderr
+    (folder / "run.log").write_text(output)
+
+    found = problems(output)
+    if done.returncode != 0:
+        found.append(f"exit code {done.returncode}")
+    if found:
+        raise SpiceError(f"{folder / 'run.sp'}: " + "; ".join(found[:4]))
+    return done.stdout
+
+
 def run(deck, folder, corner="tt", temp=27, vdd=1.2, seed=None, netlists=(), extra=(), want=(), timeout=60, kit=None):
     """Run deck (a Path or its text) at a corner in folder, and return {name: value}.
 
@@ -100,9 +126,6 @@ def run(deck, folder, corner="tt", temp=27, vdd=1.2, seed=None, netlists=(), ext
     Any ngspice error, failed measure, missing or non-finite wanted value or time-out raises SpiceError.
     """
     title, cards = body(deck)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     for path in netlists:
         if not Path(path).is_file():
             raise SpiceError(f"no netlist at {path}")
@@ -110,26 +133,10 @@ def run(deck, folder, corner="tt", temp=27, vdd=1.2, seed=None, netlists=(), ext
     lines = [title, *header(corner, temp, vdd, seed, kit)]
     lines += [f'.include "{Path(path).resolve()}"' for path in netlists]
     lines += [*cards, *extra, ".end"]
-    (folder / "run.sp").write_text("\n".join(lines) + "\n")
-
-    try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise SpiceError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"{folder / 'run.sp'}: ngspice took longer than {timeout} s") from None
-    text = done.stdout + "\n" + done.stderr
-    (folder / "run.log").write_text(text)
-
-    found = problems(text)
-    if done.returncode != 0:
-        found.append(f"exit code {done.returncode}")
-    if found:
-        raise SpiceError(f"{folder / 'run.sp'}: " + "; ".join(found[:4]))
-    figures = values(done.stdout)
+    figures = values(execute("\n".join(lines) + "\n", folder, timeout))
     missing = [name for name in want if not math.isfinite(figures.get(name.lower(), math.nan))]
     if missing:
-        raise SpiceError(f"{folder / 'run.sp'}: no value printed for {', '.join(missing)}")
+        raise SpiceError(f"{Path(folder) / 'run.sp'}: no value printed for {', '.join(missing)}")
     return figures
 
 
