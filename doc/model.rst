@@ -118,9 +118,10 @@ white noise of known power to 0.5 dB.
      - 82.26
 
 The spectra are ``build/model/spectrum_ideal_*.png`` and ``spectrum_CORNER_TEMP.png`` (the
-worst tone of each point). One record with every effect on takes 0.12 s on this machine
-(best of three, ``model.md``). The worst tone moves between points because the 1-bit loop
-is chaotic, and the plan's 0.7 dB of margin at 125 C is near the spread between tones.
+worst tone of each point). One record with every effect on takes 0.16 s on this machine
+(best of three, ``model.md`` of ``make model``), against a target of 2 s. The worst tone
+moves between points because the 1-bit loop is chaotic, and the plan's 0.7 dB of margin
+at 125 C is near the spread between tones.
 
 The ideal loop against the formula
 ----------------------------------
