@@ -53,11 +53,10 @@ def figures(plan, effects, where, label):
     return rows, runs
 
 
-def swing_check(spec, tables, plan):
+def swing_check(spec, tables, plan, where=None):
     """Largest states at the plan's amplitude and over input level up to full scale, with the output range
     unbounded so that clipping cannot hide them. Returns (rows, range, misses)."""
-    corner, temp = SWING_POINT
-    where = conditions(spec, tables, plan, corner, temp)
+    where = where or conditions(spec, tables, plan, *SWING_POINT)
     limit = where.ranges[0]
     effects = loop.Effects(range=False)
     rows = []
@@ -144,9 +143,8 @@ def _swing_figure(path, frame, limit):
     figure.savefig(path, dpi=100)
 
 
-def benchmark(spec, tables, plan):
+def benchmark(plan, where):
     """Seconds for one record of the plan's length with every effect on, best of three."""
-    where = conditions(spec, tables, plan, *POINTS[1])
     _, u = loop.tone(plan, plan.tones_hz[0])
     best = math.inf
     for _ in range(3):
@@ -169,8 +167,10 @@ def build(spec, out, tables_folder):
     rows, ideal = figures(plan, loop.Effects.ideal(), loop.Conditions(), "ideal")
     for frequency, (run, result) in ideal.items():
         plot(out / f"spectrum_ideal_{frequency:g}.png", run.bits, result, plan.fs, f"Ideal loop, {frequency:g} Hz")
+    # Each point's switch curves take seconds to read from the tables, so they are read once
+    where = {point: conditions(spec, tables, plan, *point) for point in dict.fromkeys((*POINTS, SWING_POINT))}
     for corner, temp in POINTS:
-        found, runs = figures(plan, loop.Effects(), conditions(spec, tables, plan, corner, temp), f"plan {corner}")
+        found, runs = figures(plan, loop.Effects(), where[corner, temp], f"plan {corner}")
         rows += found
         frequency = worst([(key, value[1]) for key, value in runs.items()])[0]
         run, result = runs[frequency]
@@ -187,7 +187,7 @@ def build(spec, out, tables_folder):
     _formula_figure(out / "formula.png", plan, found)
 
     # Swing
-    frame, limit, swing_misses = swing_check(spec, tables, plan)
+    frame, limit, swing_misses = swing_check(spec, tables, plan, where[SWING_POINT])
     misses += [f"swing: {miss}" for miss in swing_misses]
     frame.to_csv(out / "swing.csv", index=False, float_format="%.6g")
     _swing_figure(out / "swing.png", frame, limit)
@@ -198,7 +198,7 @@ def build(spec, out, tables_folder):
     mode = cascade.compare(cascade.Cascade.from_record(spec.section("model")["cascade"]))
     cascade.write(out, mode)
 
-    seconds = benchmark(spec, tables, plan)
+    seconds = benchmark(plan, where[POINTS[1]])
     lines = _summary(plan, pd.DataFrame(rows), comparison, frame, limit, seconds, _cascade_summary(mode), misses)
     (out / "model.md").write_text("\n".join(lines) + "\n")
     return Report(out, misses, seconds)
