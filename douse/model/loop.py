@@ -114,8 +114,9 @@ def run(plan, u, effects=Effects(), conditions=Conditions(), seed=None):
     first, second = plan.int1, plan.int2
 
     # Sampling of the first integrator
-    share1 = _residue(plan, conditions, "int1", u) if effects.switches else np.zeros(count)
+    share1 = np.zeros(count)
     if effects.switches:
+        share1 = _residue(plan, conditions, "int1", u)
         vsig, _ = _resistance(conditions, plan.switches["int2"]["input_switch"])
         reach = 2 * min(plan.vcm - vsig[0], vsig[-1] - plan.vcm)
         levels = np.arange(-reach, reach + RESIDUE_STEP / 2, RESIDUE_STEP)
