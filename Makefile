@@ -3,9 +3,9 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
 
-.PHONY: all gmid model netlists layout views test signoff clean
+.PHONY: all gmid model budget allocation netlists layout views test signoff clean
 
-all: gmid model netlists layout
+all: gmid model budget netlists layout
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -25,6 +25,17 @@ $(MODEL): $(GMID) $(SPEC) $(wildcard douse/model/*.py)
 	$(PYTHON) -m douse model $(SPEC) --tables $(BUILD)/gmid --out $(BUILD)/model
 
 model: $(MODEL)
+
+# Noise allocation: the budget record, both loops' trade of current against SNDR, and the thesis's case
+BUDGET := $(BUILD)/budget/allocation.toml
+$(BUDGET): $(GMID) $(SPEC) $(wildcard douse/budget/*.py douse/model/*.py) signoff/dsm2.limits.toml
+	$(PYTHON) -m douse budget $(SPEC) --tables $(BUILD)/gmid --out $(BUILD)/budget
+
+budget: $(BUDGET)
+
+# Copy the written record into the specification after a deliberate change; a test holds the two equal
+allocation: budget
+	$(PYTHON) -m douse.budget.build $(SPEC) $(BUDGET)
 
 netlists: $(VENV)/installed
 	$(PYTHON) -m douse netlists $(SPEC) --out $(BUILD)/netlists

@@ -38,8 +38,10 @@ First review
        the pole-zero model's noise bandwidth, and Cs1 = 4 pF with Ci1 = 16 pF. The sndr
        bench judges three fixed coherent tones.
      - tests/test_model_loop.py holds the ideal loop at three tones (83.97 dB at
-       332 Hz misses, ``douse:model:ideal-332hz``). Planned: the budget test at 125 C
-       and the row sndr (``douse:budget:allocation``, ``dsm2:spec:sndr``).
+       332 Hz misses, ``douse:model:ideal-332hz``). The noise allocation sums every
+       contributor at 125 C with the sampled noise over the pole-zero noise bandwidth,
+       and tests/test_budget_build.py holds its chosen point at 81.5 dB or more at each
+       of the three tones. Planned: the row sndr (``dsm2:spec:sndr``).
    * - R3
      - With c1 = c2 = 0.5 the first integrator swings to 0.82 V differential at
        -6 dBFS and leaves M6 0.13 V at ss and 1.14 V.
@@ -67,9 +69,11 @@ First review
      - The settling budget uses that pole, and the sizing holds 1.8 MHz to 2 MHz at
        125 C or raises gm3 above gm1 with its noise budgeted.
      - The behavioural loop settles at that pole (tests/test_model_loop.py and the
-       ngspice comparison in tests/test_model_settling_spice.py). Planned: settle bench
-       at 125 C and a unit test of the pole-zero model (``douse:ota:pole-zero``,
-       ``douse:cell:dsm2_int1``).
+       ngspice comparison in tests/test_model_settling_spice.py), and the noise
+       allocation sizes gm1, gm3 and the slew current for it
+       (tests/test_budget_integrator.py holds the design's pole to that expression).
+       Planned: settle bench at 125 C and a unit test of the pole-zero model
+       (``douse:ota:pole-zero``, ``douse:cell:dsm2_int1``).
    * - R6
      - A 2/0.35 and 4/0.35 transmission gate has 292 kOhm at 0.55 V at ss, -40 C,
        1.14 V, so sampling on Cs1 leaves a residue of millivolts that no row sees.
@@ -156,3 +160,61 @@ the rows as written, and needs the whole modulator to show in simulation.
        equations over its 8 periods at all 15 points, and prints no current figure on
        a mismatch, so that supply_current fails.
      - Planned: supply bench (``douse:supply:converting``).
+
+Review of the NTF-zero change
+-----------------------------
+
+The plan added an optional capacitor Cg from the second integrator's output into the
+first (coefficient g near 4e-4), because the plain loop's worst tone at -6 dBFS lies
+well under its typical figure. The change was reviewed once by a reviewer who saw only
+the requirements and the plan. The noise allocation chose the Cg loop, so each finding
+below has a part in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Cg wired straight gives +g, and the loop then reaches 78.8 dB to 81.0 dB at the
+       three tones before thermal noise, while the sndr row passes because the
+       behavioural loop takes g from the specification and LVS passes because layout
+       and schematic come from one netlist writer.
+     - high
+     - A short bench on the extracted first integrator measures g from two y1 slopes
+       with Cg driven at +0.3 V and -0.3 V (sign, and value within 30 %), the sndr loop
+       takes the measured g, and a fault that uncrosses Cg must fail that bench.
+     - tests/test_budget_loops.py shows the loss with g of the wrong sign (79.66 dB to
+       80.72 dB, 7.8 dB under the right sign). Planned: the g bench and its fault, with
+       the first integrator (``douse:int1:g-bench``, ``douse:fault:cg-uncrossed``).
+   * - C2
+     - A closed 1-bit loop is chaotic, so with c1 off by 0.1 % the model's bit stream
+       parts from the transistor-level one within 88 to 248 cycles, and y1 then differs
+       by about 40 % of its swing against the 5 % allowed.
+     - high
+     - The 1024-cycle proof replays the transistor-level bit stream into the model,
+       with capacitor ratios from extraction and one fitted OTA offset, and prints the
+       free-running comparison without judging it.
+     - Planned: the tran1024 proof (``douse:proof:tran1024``).
+   * - C3
+     - The plan took the plain loop at 83.5 dB and the Cg loop at 87.0 dB from
+       different runs, which hid 2 dB of margin.
+     - medium
+     - Both quantization shares come from one run set, the sndr bench's tones, record
+       length and window.
+     - The noise allocation runs both loops from one sweep of the ideal loop (three
+       tones, 2^16 periods, seed 7, Kaiser window), and tests/test_budget_build.py
+       checks that both trade curves come from it.
+   * - C4
+     - Without a zero at DC the Cg loop reads slow inputs low, by 1.3e-4 to 5.4e-4 Vref
+       from 0.3 to 0.8 Vref, a gain error near 0.05 %.
+     - low
+     - The datasheet states it and a DC-ramp test of the behavioural model holds it.
+     - tests/test_budget_loops.py runs DC levels from 0.3 to 0.8 Vref over 2^17
+       periods. At g = 5e-4 and 0.8 Vref the error is -5.418e-4 Vref, 1.8e-6 past the
+       stated 5.4e-4 (``douse:budget:dc-error``). The plain loop stays within 1.3e-5.
+       Planned: the datasheet line (``douse:views:datasheet``).

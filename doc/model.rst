@@ -22,7 +22,11 @@ is exactly
     y2[n+1] = y2[n] + c2 y1[n] - b2 v[n]
     v[n]    = Vref sign(y2[n])
 
-with c1 = Cs1/Ci1 = 0.25, c2 = Cs2/Ci2 = 0.5 and b2 = Cdac2/Ci2 = 0.25. Reading the
+with c1 = Cs1/Ci1 = 0.25, c2 = Cs2/Ci2 = 0.5 and b2 = Cdac2/Ci2 = 0.25. The loop can
+also carry the NTF zero of a small capacitor Cg, as y1[n+1] -= g y2[n] with g from the
+optional ``g`` of ``[model]`` (0, the plain loop, where it is absent). The noise
+allocation compares both loops (``doc/budget.rst``), and every figure on this page is
+of the plain loop. Reading the
 record refuses capacitors whose ratios differ from the coefficients of
 ``[modulator]``, and a b2 other than 2 c1 c2. Voltages are differential, and full scale
 is the differential reference, 0.6 V.

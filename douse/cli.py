@@ -1,10 +1,11 @@
-"""Command line: douse netlists|layout|gmid|model SPEC --out DIR."""
+"""Command line: douse netlists|layout|gmid|model|budget SPEC --out DIR."""
 
 import argparse
 import sys
 from pathlib import Path
 
 from douse import spec as specification
+from douse.budget.allocate import BudgetError
 from douse.circuits.netlist import NetlistError
 from douse.gmid.grid import GridError
 from douse.gmid.native import NativeError
@@ -52,7 +53,20 @@ def model(spec, out, jobs=None, tables=None):
         print(f"miss: {miss}")
 
 
-COMMANDS = {"netlists": netlists, "layout": layout, "gmid": gmid, "model": model}
+def budget(spec, out, jobs=None, tables=None):
+    from douse.budget.build import build, departure_notes
+
+    result, checks, departure = build(spec, out, tables)
+    choice = result["choice"]
+    print(f"wrote the noise allocation in {out}: the {choice.label} loop, "
+          f"{sum(choice.current.values()) * 1e6:.2f} uA in all, predicted "
+          f"{', '.join(f'{value:.2f}' for value in choice.per_tone.sndr_db)} dB at 125 C")
+    print(f"optimiser against closed form: {checks['optimiser_against_closed_form']:.2g}")
+    for note in departure_notes(departure):
+        print(note)
+
+
+COMMANDS = {"netlists": netlists, "layout": layout, "gmid": gmid, "model": model, "budget": budget}
 
 
 def main(argv=None):
@@ -61,16 +75,17 @@ def main(argv=None):
     parser.add_argument("spec", type=Path)
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--jobs", type=int, help="simulations run side by side (default: one per core)")
-    parser.add_argument("--tables", type=Path, default=Path("build/gmid"), help="gm/ID tables, for douse model")
+    parser.add_argument("--tables", type=Path, default=Path("build/gmid"),
+                        help="gm/ID tables, for douse model and douse budget")
     args = parser.parse_args(argv)
     if args.jobs is not None and args.jobs < 1:
         parser.error("--jobs must be at least 1")
     try:
-        options = {"tables": args.tables} if args.command == "model" else {}
+        options = {"tables": args.tables} if args.command in ("model", "budget") else {}
         COMMANDS[args.command](specification.load(args.spec), args.out, args.jobs, **options)
     # The switch, plot and mismatch code report a bad record or size as ValueError.
     except (SpecError, KitError, NetlistError, LayoutError, GridError, SpiceError, TableError, NativeError,
-            ModelError, ValueError) as error:
+            ModelError, BudgetError, ValueError) as error:
         print(f"douse: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,6 +1,7 @@
 """2-1-1 cascade with noise-cancellation logic, and the leak of first-stage noise through a mismatched a1."""
 
 import csv
+import itertools
 import math
 import numbers
 from dataclasses import dataclass
@@ -191,13 +192,29 @@ def swing(states):
     return tuple(float(peak) for peak in np.max(np.abs(states), axis=1))
 
 
-def simulate(cascade, mismatch=0.0):
+def _injected(injected, count):
+    if injected is None:
+        return [itertools.repeat(0.0) for _ in INTEGRATORS]
+    try:
+        rows = np.asarray(injected, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"injected noise must be numbers, not {injected!r}") from None
+    if rows.shape != (len(INTEGRATORS), count):
+        raise ModelError(f"injected noise is {len(INTEGRATORS)} rows of {count} samples, not shape {rows.shape}")
+    if not np.all(np.isfinite(rows)):
+        raise ModelError("an injected noise sample is not finite")
+    return rows.tolist()
+
+
+def simulate(cascade, mismatch=0.0, injected=None):
     """One record of the cascade with the analog a1 at a1 (1 + mismatch) and the digital a1 as recorded.
 
     Every integrator delays by one clock. Stage 1 is x1 += ga1 (u - y1), x2 += gb1 x1 - 2 ga1 gb1 y1, so that
-    y1 = z^-2 u + D^2 e1 with e1 = y1 - k1 x2.
+    y1 = z^-2 u + D^2 e1 with e1 = y1 - k1 x2. Row i of injected (4 rows of count samples) is added at the main
+    input of integrator i + 1, where it meets the same gain as the signal there (u, x1, x2 or x3).
     """
     count = cascade.count
+    noise = _injected(injected, count)
     stimulus = cascade.amplitude * np.sin(2 * np.pi * cascade.tone_bin * np.arange(count) / count)
     ga1, gb1, ga2, ga3 = cascade.ga1, cascade.gb1, cascade.ga2, cascade.ga3
     analog_a1 = cascade.a1 * (1 + mismatch)
@@ -211,7 +228,7 @@ def simulate(cascade, mismatch=0.0):
     states = [[0.0] * count for _ in INTEGRATORS]
     one, two, three, four = states
     x1 = x2 = x3 = x4 = 0.0
-    for index, sample in enumerate(stimulus.tolist()):
+    for index, (sample, n1, n2, n3, n4) in enumerate(zip(stimulus.tolist(), *noise)):
         y1 = 1.0 if x2 >= 0 else -1.0
         y2 = 1.0 if x3 >= 0 else -1.0
         code = 2 * floor(x4 / ga3 * top / 2) + 1
@@ -224,8 +241,9 @@ def simulate(cascade, mismatch=0.0):
         first[index], second[index], third[index] = y1, y2, y3
         one[index], two[index], three[index], four[index] = x1, x2, x3, x4
 
-        x1, x2, x3, x4 = (x1 + ga1 * (sample - y1), x2 + gb1 * x1 - feedback * y1,
-                          x3 + ga2 * (analog_a1 * x2 - b1 * y1 - y2), x4 + ga3 * (a2 * x3 - b2 * y2 - y3))
+        x1, x2, x3, x4 = (x1 + ga1 * (sample + n1 - y1), x2 + gb1 * (x1 + n2) - feedback * y1,
+                          x3 + ga2 * (analog_a1 * (x2 + n3) - b1 * y1 - y2),
+                          x4 + ga3 * (a2 * (x3 + n4) - b2 * y2 - y3))
 
     outputs = [np.array(values) for values in (first, second, third)]
     output = sum(shaped(values, taps) for values, taps in zip(outputs, cancellation(cascade)))

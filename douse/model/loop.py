@@ -2,7 +2,8 @@
 
 Both integrators are delaying. In phase 1 the comparator decides on y2, the first integrator samples u and the
 second samples y1. In phase 2 both DACs follow the decision and both integrators settle, so that
-y1 += c1 (u - v) and y2 += c2 y1 - b2 v with every effect off. Voltages are differential.
+y1 += c1 (u - v) - g y2 and y2 += c2 y1 - b2 v with every effect off. Cg (g = 0 in the plain loop) samples the
+same held y2 that the comparator decides on and dumps beside the DAC charge. Voltages are differential.
 """
 
 import math
@@ -108,6 +109,8 @@ def run(plan, u, effects=Effects(), conditions=Conditions(), seed=None):
     u = np.asarray(u, dtype=float)
     if u.ndim != 1 or not len(u) or not np.all(np.isfinite(u)):
         raise ModelError("the input is a 1-D array of finite voltages")
+    if not math.isfinite(plan.g):
+        raise ModelError(f"the Cg coefficient g must be a finite number, not {plan.g!r}")
     count = len(u)
     seed = plan.seed if seed is None else seed
     generators = noise.streams(seed)
@@ -146,6 +149,8 @@ def run(plan, u, effects=Effects(), conditions=Conditions(), seed=None):
         raise ModelError(f"an OTA output range is above 0 V, not {conditions.ranges!r}")
 
     c1, c2, b2, vref, phase = plan.c1, plan.c2, plan.b2, plan.vref, plan.phase
+    # Kept apart from gain1 c1 so that g = 0 subtracts an exact zero and leaves the plain loop bit for bit
+    feedback = gain1 * plan.g
     inputs, shares, noises1, noises2, dacs2 = u.tolist(), share1.tolist(), noise1.tolist(), noise2.tolist(), dac2.tolist()
     bits, states1, states2 = [0.0] * count, [0.0] * count, [0.0] * count
     switching = effects.switches
@@ -158,7 +163,7 @@ def run(plan, u, effects=Effects(), conditions=Conditions(), seed=None):
 
         # First integrator
         sampled = x + (vref * previous - x) * shares[n] + noises1[n]
-        target = hold1 * y1 + gain1 * c1 * (sampled - vref * v)
+        target = hold1 * y1 + gain1 * c1 * (sampled - vref * v) - feedback * y2
         error = remaining(target - y1, pole1, lead1, slew1, phase)
         held = y1
 

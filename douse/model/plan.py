@@ -8,6 +8,8 @@ from douse.model.integrator import Integrator, ModelError, Ota
 
 # Ratios of the capacitors must give the coefficients of [modulator] to this share
 RATIO_TOLERANCE = 1e-6
+# Largest |g| of the Cg feedback that the record takes, some 25 times the optimum at OSR 128
+G_LIMIT = 0.01
 
 
 @dataclass(frozen=True)
@@ -30,13 +32,14 @@ class Plan:
     int2: Integrator
     cdac2: float
     switches: dict
+    g: float = 0.0
 
     @property
     def count(self):
         return 2 ** self.periods
 
 
-def _number(where, record, key, low=None, high=None, above=None, whole=False):
+def number(where, record, key, low=None, high=None, above=None, whole=False):
     if key not in record:
         raise ModelError(f"{where} has no {key}")
     value = record[key]
@@ -50,16 +53,16 @@ def _number(where, record, key, low=None, high=None, above=None, whole=False):
     return value
 
 
-def _table(where, parent, key):
+def table(where, parent, key):
     record = parent.get(key)
     if not isinstance(record, dict):
         raise ModelError(f"{where}: no [{key}] table" if record is None else f"{where} must be a table, not {record!r}")
     return record
 
 
-def _unknown(where, record, keys):
-    if unknown := sorted(set(record) - set(keys) - {"about"}):
-        raise ModelError(f"{where} has unknown keys {', '.join(unknown)}")
+def unknown(where, record, keys):
+    if extra := sorted(set(record) - set(keys) - {"about"}):
+        raise ModelError(f"{where} has unknown keys {', '.join(extra)}")
 
 
 OTA_KEYS = ("dc_gain_db", "unity_mhz", "gm1_over_gm3", "slew_v_per_us", "white_nv_rthz", "flicker_corner_khz",
@@ -67,16 +70,16 @@ OTA_KEYS = ("dc_gain_db", "unity_mhz", "gm1_over_gm3", "slew_v_per_us", "white_n
 
 
 def read_ota(where, record):
-    _unknown(where, record, OTA_KEYS)
-    white = _number(where, record, "white_nv_rthz", low=0) * 1e-9
-    unity = _number(where, record, "unity_mhz", above=0) * 1e6
-    bandwidth = _number(where, record, "noise_bandwidth_mhz", above=0) * 1e6
-    return Ota(dc_gain_db=_number(where, record, "dc_gain_db", above=0),
+    unknown(where, record, OTA_KEYS)
+    white = number(where, record, "white_nv_rthz", low=0) * 1e-9
+    unity = number(where, record, "unity_mhz", above=0) * 1e6
+    bandwidth = number(where, record, "noise_bandwidth_mhz", above=0) * 1e6
+    return Ota(dc_gain_db=number(where, record, "dc_gain_db", above=0),
                unity_hz=unity,
-               gm1_over_gm3=_number(where, record, "gm1_over_gm3", low=0, high=10),
-               slew_v_per_s=_number(where, record, "slew_v_per_us", above=0) * 1e6,
+               gm1_over_gm3=number(where, record, "gm1_over_gm3", low=0, high=10),
+               slew_v_per_s=number(where, record, "slew_v_per_us", above=0) * 1e6,
                white_v2_per_hz=white ** 2,
-               flicker_corner_hz=_number(where, record, "flicker_corner_khz", low=0) * 1e3,
+               flicker_corner_hz=number(where, record, "flicker_corner_khz", low=0) * 1e3,
                noise_bandwidth_hz=bandwidth)
 
 
@@ -94,44 +97,46 @@ def read(spec):
     if modulator.get("order") != 2 or modulator.get("bits") != 1:
         raise ModelError(f"{where}: the behavioural loop is second order with a 1-bit quantizer, not order "
                          f"{modulator.get('order')!r} with {modulator.get('bits')!r} bits")
-    coefficients = {key: _number(f"{where} [modulator]", modulator, key, above=0, high=1) for key in ("c1", "c2", "b2")}
+    coefficients = {key: number(f"{where} [modulator]", modulator, key, above=0, high=1) for key in ("c1", "c2", "b2")}
     if not math.isclose(coefficients["b2"], 2 * coefficients["c1"] * coefficients["c2"], rel_tol=RATIO_TOLERANCE):
         raise ModelError(f"{where} [modulator] b2 = {coefficients['b2']:g} must be 2 c1 c2 = "
                          f"{2 * coefficients['c1'] * coefficients['c2']:g} for the noise transfer (1 - 1/z)^2")
     levels = spec.section("levels")
-    vrefp = _number(f"{where} [levels]", levels, "vrefp")
-    vrefn = _number(f"{where} [levels]", levels, "vrefn")
+    vrefp = number(f"{where} [levels]", levels, "vrefp")
+    vrefn = number(f"{where} [levels]", levels, "vrefn")
     if not vrefp > vrefn:
         raise ModelError(f"{where} [levels] vrefp {vrefp:g} V must lie above vrefn {vrefn:g} V")
     switches = spec.table.get("switches", {})
 
-    model = _table(where, spec.table, "model")
-    _unknown(f"{where} [model]", model, ("periods_log2", "seed", "amplitude", "tones_hz", "nonoverlap_ns",
-                                         "vcmi", "int1", "int2", "ota1", "ota2", "output_stage", "cascade"))
+    model = table(where, spec.table, "model")
+    unknown(f"{where} [model]", model, ("periods_log2", "seed", "amplitude", "tones_hz", "nonoverlap_ns",
+                                         "vcmi", "int1", "int2", "ota1", "ota2", "output_stage", "cascade", "g"))
     at = f"{where} [model]"
-    periods = _number(at, model, "periods_log2", low=10, high=22, whole=True)
+    periods = number(at, model, "periods_log2", low=10, high=22, whole=True)
+    # No g is the plain loop, with both NTF zeros at DC
+    g = float(number(at, model, "g", low=-G_LIMIT, high=G_LIMIT)) if "g" in model else 0.0
     tones = model.get("tones_hz")
     if not isinstance(tones, list) or not tones:
         raise ModelError(f"{at} tones_hz must be a list of frequencies, not {tones!r}")
-    band = _number(f"{where} [modulator]", modulator, "band_hz", above=0)
+    band = number(f"{where} [modulator]", modulator, "band_hz", above=0)
     for tone in tones:
         if isinstance(tone, bool) or not isinstance(tone, numbers.Real) or not 0 < tone < band:
             raise ModelError(f"{at} tone {tone!r} Hz must lie inside the band, 0 to {band:g} Hz")
-    fs = _number(f"{where} [modulator]", modulator, "fs_hz", above=0)
-    nonoverlap = _number(at, model, "nonoverlap_ns", low=0, high=0.25e9 / fs) * 1e-9
+    fs = number(f"{where} [modulator]", modulator, "fs_hz", above=0)
+    nonoverlap = number(at, model, "nonoverlap_ns", low=0, high=0.25e9 / fs) * 1e-9
 
     # Integrators
     stages = {}
     for name, ota_name in (("int1", "ota1"), ("int2", "ota2")):
-        record = _table(f"{at}.{name}", model, name)
+        record = table(f"{at}.{name}", model, name)
         place = f"{at}.{name}"
         keys = ("cs_pf", "ci_pf", "cp_pf", "input_switch", "vcmi_switch") + (("cdac_pf",) if name == "int2" else ())
-        _unknown(place, record, keys)
-        capacitors = {key: _number(place, record, key, above=0) * 1e-12 for key in ("cs_pf", "ci_pf")}
-        capacitors["cp_pf"] = _number(place, record, "cp_pf", low=0) * 1e-12
+        unknown(place, record, keys)
+        capacitors = {key: number(place, record, key, above=0) * 1e-12 for key in ("cs_pf", "ci_pf")}
+        capacitors["cp_pf"] = number(place, record, "cp_pf", low=0) * 1e-12
         if name == "int2":
-            capacitors["cdac_pf"] = _number(place, record, "cdac_pf", above=0) * 1e-12
-        ota = read_ota(f"{at}.{ota_name}", _table(f"{at}.{ota_name}", model, ota_name))
+            capacitors["cdac_pf"] = number(place, record, "cdac_pf", above=0) * 1e-12
+        ota = read_ota(f"{at}.{ota_name}", table(f"{at}.{ota_name}", model, ota_name))
         gates = {key: _gate(place, record, key, switches) for key in ("input_switch", "vcmi_switch")}
         stages[name] = capacitors, ota, gates
 
@@ -146,12 +151,12 @@ def read(spec):
             raise ModelError(f"{at}: the capacitors give {key} = {ratio:.6g}, not the {coefficients[key]:g} of "
                              f"[modulator]")
 
-    return Plan(fs=fs, osr=_number(f"{where} [modulator]", modulator, "osr", low=1, whole=True), band=band,
+    return Plan(fs=fs, osr=number(f"{where} [modulator]", modulator, "osr", low=1, whole=True), band=band,
                 c1=coefficients["c1"], c2=coefficients["c2"], b2=coefficients["b2"],
-                vref=vrefp - vrefn, vcm=_number(f"{where} [levels]", levels, "vcm"),
-                vcmi=_number(at, model, "vcmi", low=0, high=spec.section("supply")["vdd"]),
+                vref=vrefp - vrefn, vcm=number(f"{where} [levels]", levels, "vcm"),
+                vcmi=number(at, model, "vcmi", low=0, high=spec.section("supply")["vdd"]),
                 phase=0.5 / fs - nonoverlap, periods=periods,
-                seed=_number(at, model, "seed", low=1, whole=True),
-                amplitude=_number(at, model, "amplitude", above=0, high=1),
+                seed=number(at, model, "seed", low=1, whole=True),
+                amplitude=number(at, model, "amplitude", above=0, high=1),
                 tones_hz=tuple(float(tone) for tone in tones), int1=first, int2=second, cdac2=int2["cdac_pf"],
-                switches={"int1": gates1, "int2": gates2})
+                switches={"int1": gates1, "int2": gates2}, g=g)
