@@ -4,7 +4,7 @@ Noise allocation
 The noise allocation decides how much noise each integrator of dsm2 may add, what that
 costs in current, and from that the capacitors and the OTA targets that the OTA sizing
 reads. ``make budget`` runs it (``python -m douse budget specs/dsm2.toml --tables
-build/gmid --out build/budget``, about 25 s) and writes its figures into
+build/gmid --out build/budget``, about 35 s) and writes its figures into
 ``build/budget``, summed up in ``budget.md``. The inputs it takes as given are the
 ``[budget]`` record of ``specs/dsm2.toml``. The point it chooses is the generated
 ``[allocation]`` record at the end of that file, which ``make allocation`` copies from
@@ -17,12 +17,27 @@ One integrator
 
 For one integrator and a given input-referred white noise power P (V2 per sample,
 differential) ``douse.budget.integrator`` finds the least OTA current. The noise splits
-between kT/C and the OTA's white noise sampled at the end of phase 2:
+between kT/C and the OTA's noise:
 
 ::
 
-    P = 4kT (1 + Cdac/Cs) / Cs + (1 + (Cp + Cdac)/Cs)^2 Sw NBW
-    Sw = 8kT xi (1 + e) / gm1
+    P = 4kT (1 + Cdac/Cs) / Cs + s^2 (Sw NBW + F / a1)
+    Sw = 2 (4kT xi gm1 + S4 + S7) / gm1^2
+    s = 1 + (Cp + Cdac) / Cs
+
+Sw is the OTA's white density referred to its input, with the input pair's channel noise
+(noise factor xi from the gm/ID tables) and the drain-current noise S4 of the NMOS loads
+(M4) and S7 of the PMOS sources (M7) at their side currents. F is the loads' flicker in
+the band, referred to the input through gm1, which counts against the first integrator at
+its in-band weight a1 (the second integrator's noise is shaped, so its F is left out).
+``douse.budget.loads`` runs ngspice .noise on each drawn group at its own current at every
+corner at 125 C, because the tables hold single devices up to L = 4 um only, and a design
+that needs another current draws the group wider at the same density. The drawn M4 is
+sixteen 4/4 um nfet_01v8_lvt in series and M7 four 1/4 um pfet_01v8_lvt in series. For one
+4/4 um device and one 4/1 um pfet the run agrees with the tables' own .noise within 5 %
+(``tests/test_budget_loads.py``). A long stack's density rises again above a few hundred kHz,
+where its inner nodes stop degenerating the upper devices, so S4 is the mean density from
+100 kHz to 2 MHz, where the sampled noise is gathered.
 
 Cs sets Ci = Cs/c, and the loads follow. In phase 2 the OTA drives Ci in series with
 Cs, Cdac and Cp, plus its output wiring and CMFB sense capacitors. In phase 1 it holds
@@ -35,27 +50,27 @@ beta H(s) = (1 + s/z) / (1 + s/p + s^2 / (beta wu q)) with one non-dominant pole
 
     NBW = (b2 + a^2) / (4 b1 b2),  a = 1/z, b1 = 1/p, b2 = 1 / (beta wu q)
 
-Above gm3/Cc the loop gain stays flat, so the zero lifts NBW above p/4. The step
-(the largest charge packet, c1 times 1.2 V for the first integrator) must settle to
+Above gm3/Cc the loop gain stays flat, so the zero lifts NBW above p/4, and a higher
+non-dominant pole lifts it further. The second stage is sized for q at least twice wu,
+and NBW is taken with q at four times wu, the most that the OTA sizing may place it. The
+step (the largest charge packet, c1 times 1.2 V for the first integrator) must settle to
 ``end_error`` of itself within the 1.913 us of phase 2, first slewing and then at p, as
-the behavioural loop's ``remaining`` computes it. For each pole the least slew rate
-that meets this is found, and the current is then
+the behavioural loop's ``remaining`` computes it. For each pole the least slew rate that
+meets this is found, and the current is then
 
 - the input pair, gm1 / (gm/ID) with gm1 from the noise, raised where the internal slew
   2 I1 / Cc falls short,
-- the M7 sources, where gm3 = gm1 / (gm1/gm3) needs more current through M3 than the
-  input pair gives,
-- the second stage, the larger of gm5 / (gm/ID) for a non-dominant pole at twice wu on
-  the larger phase load, and the slew current SR (Cc + CL) / 2.
+- the M7 sources, where gm3 = gm1 / (gm1/gm3) needs more current through M3 and M4 than
+  the input pair gives,
+- the second stage, the larger of gm5 / (gm/ID) for the non-dominant pole on the larger
+  phase load, and the slew current SR (Cc + CL) / 2.
 
 The gm/ID values are those of each device group's design current density (gm/ID at tt,
 27 C) looked up at every corner at 125 C, and the corner with the least gm/ID sets the
 current. That is fs for the 1 um PMOS input pair (16.6 against 20 at tt, 27 C) and ss
-for the NMOS cascode and driver. The input pair's white noise factor xi (0.51) comes
-from the same point, and e = 0.48 is the 1.7 dB that the loads and M7 added in the
-scratch sizing. A bounded search over the kT/C share and the pole gives the least
-current. It lands where the step just settles without a long slew (p = 0.63 MHz, a
-slew rate of 0.57 V/us for the first integrator), with about 60 % of the noise in kT/C.
+for the NMOS cascode and driver. A bounded search over the kT/C share and the pole gives
+the least current. It lands where the step just settles after a short slew (p = 0.63 MHz,
+0.57 V/us for the first integrator).
 
 Current falls as 1/P only over part of the range. ``build/budget/departures.csv`` gives
 the slope of log current against log noise, and ``douse budget`` prints where it leaves
@@ -69,31 +84,35 @@ the slope of log current against log noise, and ``douse budget`` prints where it
      - Slope
      - Cause
    * - first
-     - 1.2e-10 to 8.3e-9
-     - -1.00 to -0.93
+     - 1.2e-10 to 1.2e-8
+     - -1.00 to -0.92
      - inverse within 10 %
    * - first
-     - 1.2e-8 to 1.8e-8
-     - -0.89 to -0.85
-     - fixed parasitics (summing-node and output wiring), 7 % to 11 % of Cs + Cc
+     - 1.8e-8
+     - -0.89
+     - fixed parasitics (summing-node and output wiring), 7 % of Cs + Cc
    * - first
-     - 2.6e-8 to 1.2e-7
-     - -0.74 to -0.14
+     - 2.6e-8 to 3.8e-7
+     - -0.72 to -0.05
      - the input pair's smallest width, set for its flicker share, whose gate loads
        the summing node
    * - first
-     - 1.8e-7 and up
+     - 5.6e-7 and up
      - near 0
      - the 100 fF floor on Cc
    * - second
+     - 5e-8 to 2e-7
+     - -0.86 to -0.44
+     - fixed parasitics, 11 % to 38 % of Cs + Cc
+   * - second
      - 3.2e-7 and up
-     - 0
+     - 0 to -0.16
      - the floors of 8 units on Cs2 and of 100 fF on Cc
 
 The chosen first integrator sits at 2.3e-8 V2, where the slope is about -0.8, so it
-is already past the inverse law. The second sits on its floors. The flicker share
-departs from the law in another way. It costs no current, only input-pair area, so it is
-a fixed part of the budget that the current cannot buy down.
+is already past the inverse law. The second sits on its floors. The input pair's flicker
+departs from the law in another way. It costs no current, only area, so it is a fixed
+part of the budget that current cannot buy down.
 
 The whole loop
 --------------
@@ -110,12 +129,12 @@ ahead of it. The Cg loop moves neither by more than 1e-6 of itself.
 ``douse.budget.allocate`` minimises the total current under a total in-band noise with
 scipy (SLSQP on the logarithm of each noise) and gives the closed form of the thesis
 (equation 3.27) for costs of the form K/P. With K taken from Douse's model at the
-optimum, the two agree to 7.6e-8, and the first integrator takes 96.6 % of the output
-noise and 82 % of the OTA current. On Douse's own costs the closed form misplaces the
-second integrator's noise by a factor of 2.4 (largest relative difference 1.37),
-because that integrator sits on its floors where its current does not fall with noise.
-``build/budget/share.png`` shows the current of both OTAs against the first
-integrator's share of the output noise, with the optimum marked.
+optimum, the two agree to 5.6e-9, and the first integrator takes 96.6 % of the
+integrators' output noise and 86 % of the OTA current. On Douse's own costs the closed
+form misplaces the second integrator's noise by a factor of 2 (largest relative
+difference 1.02), because that integrator sits on its floors where its current does not
+fall with noise. ``build/budget/share.png`` shows the current of both OTAs against the
+first integrator's share of the output noise, with the optimum marked.
 
 Two loops
 ---------
@@ -166,11 +185,13 @@ three tones, 2^16 periods, seed 7 and Kaiser window (finding C3), in
      - 80.72
      - 79.66
 
-The worst tone of the plain loop leaves 1.80e-10 V2 of quantization, the Cg loop near
-its optimum 0.8e-10 V2. Note that the worst-tone figure moves by 0.8 dB between g of
-4.0e-4 and 4.016e-4, because the 1-bit loop is chaotic, so the budget runs the loop again
-at the g that the drawn Cg gives. Wired straight (g < 0), Cg loses 4 dB to 8 dB at every
-tone, which is finding C1 (``tests/test_budget_loops.py``).
+The worst tone moves by 0.8 dB between g of 4.0e-4 and 4.016e-4 and by 1.8 dB over the
+band around the optimum, because the 1-bit loop is chaotic, and a drawn Cg of a few fF is
+mostly perimeter and known to 10 % to 20 % only. The Cg loop is therefore booked at the
+most quantization over 0.8 to 1.2 times its g, each tone at its own most: 9.6e-11 V2
+(86.7 dB) around the optimum, against 1.80e-10 V2 (83.97 dB) for the plain loop. Wired
+straight (g < 0), Cg loses 4 dB to 8 dB at every tone, which is finding C1
+(``tests/test_budget_loops.py``).
 
 Without a zero at DC the Cg loop reads DC inputs low. Over 2^17 periods the mean output
 less the input is -1.3e-4 Vref at 0.3 Vref and -5.42e-4 Vref at 0.8 Vref for g = 5e-4,
@@ -181,14 +202,13 @@ The dsm2 budget at 125 C
 ------------------------
 
 Every in-band contributor is summed at 125 C for a -6 dBFS tone (0.045 V2). The
-quantization is the ideal loop's at each tone, kT/C and the sampled OTA noise come
-from the integrator model, the flicker of the input pair from the tables' flicker
-density for the chosen area at the corner with the most flicker, and the flicker of the
-NMOS loads (M4, four 4/4 um devices in series) referred through gm1. The allowance for
-settling error and distortion is the plan's 0.3e-10 V2. For each predicted worst-tone
-SNDR the allocation finds the least current of both OTAs, trying input-pair widths from
-20 um to 1280 um for the flicker share, and ``build/budget/trade.png`` shows the trade
-for both loops up to each loop's ceiling:
+quantization is the ideal loop's at each tone, kT/C and the OTA's noise come from the
+integrator model, the flicker of the input pair from the tables' flicker density for the
+chosen area at the corner with the most flicker, and the allowance for settling error and
+distortion is the plan's 0.3e-10 V2. For each predicted worst-tone SNDR the allocation
+finds the least current of both OTAs, trying input-pair widths from 20 um to 1280 um for
+the flicker share, and ``build/budget/trade.png`` shows the trade for both loops up to
+each loop's ceiling (85.5 dB for the Cg loop as booked, 83.3 dB for the plain loop):
 
 .. list-table:: Least current of both OTAs (``make budget``)
    :header-rows: 1
@@ -197,58 +217,56 @@ for both loops up to each loop's ceiling:
      - Plain loop (uA)
      - Cg loop (uA)
    * - 81.5 dB
-     - 11.17
-     - 6.84
+     - 15.64
+     - 9.64
    * - 82 dB
-     - 15.58
-     - 7.82
+     - 22.13
+     - 11.32
    * - 83 dB
-     - 68.93
-     - 10.83
+     - 99.92
+     - 16.85
    * - 86 dB (stretch row)
      - not reached
      - not reached
 
-The Cg loop is chosen. With the allowance the Cg loop's ceiling is about 86.0 dB, so
-the stretch row is out of reach of this loop as finding R2 expected. The chosen point
-is drawn as follows:
+The Cg loop is chosen. The stretch row is out of reach of both loops, as finding R2
+expected. The chosen point is drawn as follows:
 
 .. list-table:: Chosen point (``[allocation]``)
    :header-rows: 1
 
    * - Contributor
      - In band (V2)
-   * - quantization at the worst tone (332 Hz, g = 4.0e-4)
-     - 0.66e-10
-   * - kT/C of the first integrator (Cs1 = 1.65 pF)
-     - 1.04e-10
+   * - quantization at the worst tone (332 Hz, most over 0.8 to 1.2 times g = 3.9e-4)
+     - 0.82e-10
+   * - kT/C of the first integrator (Cs1 = 2.18 pF)
+     - 0.79e-10
    * - first OTA, white noise in the band
-     - 0.07e-10
+     - 0.06e-10
    * - first OTA, white noise sampled into the band
-     - 0.70e-10
-   * - first OTA, input-pair flicker (56.6/1 um)
-     - 0.18e-10
-   * - first OTA, load flicker
-     - 0.17e-10
+     - 0.79e-10
+   * - first OTA, input-pair flicker (113/1 um)
+     - 0.13e-10
+   * - first OTA, flicker of M4 and M7
+     - 0.13e-10
    * - second integrator, first-order shaped
      - 0.06e-10
    * - settling error and distortion
      - 0.30e-10
    * - predicted SNDR at 113, 332 and 910 Hz
-     - 81.52 dB, 81.51 dB, 81.78 dB
+     - 81.71 dB, 81.65 dB, 81.82 dB
 
 The capacitors are whole units of a 5 x 5 um cap_mim_m3_1 (53.3 fF at typical from the
-kit's area, perimeter and width change): Cs1 = 31, Ci1 = 124, Cs2 = 8, Cdac2 = 4 and
-Ci2 = 16 units, and Cg is a 1 x 1 um square of 2.64 fF, the smallest the kit's rules
-allow, which gives g = 4.0e-4 with Ci1 = 6.61 pF. The matching of a ratio is set by the
-area of the capacitors and hardly by the unit. The kit's mismatch term (2.8 % um over the
-square root of the area) gives 0.11 % for c1, 0.24 % for c2 and 0.31 % for b2 with
-units of 3 um to 10 um (``build/budget/units.csv``). The unit therefore sets the
-granularity and the array area. The 5 um unit draws the least capacitance of the
-candidates (9.75 pF) with an array within 5 % of the smallest, while 10 um units would
-draw 11.2 pF because Cs2 has at least 8 units. Note that a 1 um Cg is mostly perimeter,
-so g is known to 10 % to 20 % only, and the g bench of the first integrator will measure
-it.
+kit's area, perimeter and width change). Each half of the fully differential block holds
+Cs1 = 41, Ci1 = 164, Cs2 = 8, Cdac2 = 4 and Ci2 = 16 units, so the block draws 466 units,
+24.8 pF and about 17900 um2 at a 6.2 um pitch before dummies. Cg is a 1.15 x 1.15 um
+square of 3.39 fF, which gives g = 3.9e-4 with Ci1 = 8.74 pF (the kit's rule capm.1 allows
+1 um). The matching of a ratio is set by the area of the capacitors and hardly by the unit.
+The kit's mismatch term (2.8 % um over the square root of the area) gives 0.10 % for c1,
+0.24 % for c2 and 0.31 % for b2 with units of 3 um to 10 um (``build/budget/units.csv``).
+The unit therefore sets the granularity and the array area. The 5 um unit draws the
+least capacitance of the candidates with an array within 7 % of the smallest, while 10 um
+units would draw 28.5 pF because Cs2 has at least 8 units.
 
 .. list-table:: OTA targets (``[allocation.ota1]`` and ``[allocation.ota2]``)
    :header-rows: 1
@@ -257,32 +275,35 @@ it.
      - First OTA
      - Second OTA
    * - gm1, gm3, gm5 (uS)
-     - 6.93, 12.6, 25.1
-     - 0.59, 1.07, 6.72
+     - 13.9, 25.2, 32.2
+     - 0.97, 1.77, 6.76
    * - Cc (pF)
-     - 0.94
-     - 0.10
+     - 1.88
+     - 0.16
    * - unity-gain frequency (MHz)
      - 1.17
      - 0.94
    * - phase 2: beta, load (pF), closed-loop pole (MHz)
-     - 0.77, 1.71, 0.63
+     - 0.77, 2.19, 0.63
      - 0.53, 0.57, 0.38
    * - phase 1: beta, load (pF)
-     - 0.95, 0.96
-     - 0.88, 0.28
+     - 0.95, 1.09
+     - 0.87, 0.29
+   * - non-dominant poles over the unity-gain frequency
+     - 2 to 4
+     - 2 to 4
    * - slew rate (V/us, differential)
      - 0.57
      - 0.46
    * - input pair, M7, second stage (uA a side)
-     - 0.42, 0.36, 2.02
-     - 0.035, 0.030, 0.54
+     - 0.84, 0.71, 2.59
+     - 0.059, 0.050, 0.54
    * - input pair (um)
-     - 56.6/1
-     - 4.8/1
+     - 113/1
+     - 7.9/1
    * - white noise (nV/rtHz), noise bandwidth (MHz)
-     - 68.9, 1.46
-     - 237, 0.79
+     - 61.9, 1.92
+     - 234, 0.99
 
 .. list-table:: Current budget (``[allocation.current_ua]``)
    :header-rows: 1
@@ -290,26 +311,26 @@ it.
    * - Line
      - uA
    * - first OTA
-     - 5.60
+     - 8.29
    * - second OTA
-     - 1.21
+     - 1.31
    * - bias, IBIAS and replicas (VCMI replica of one input branch, M5 replica at a quarter)
-     - 1.92
+     - 2.49
    * - comparator (0.23 uA static at fs, 125 C from its bench, with its switching)
      - 0.30
    * - clock generator (estimate until its bench exists)
      - 0.50
-   * - reference charge, fs (Cs1 + Cdac2) Vref
-     - 0.29
+   * - reference charge, 2 fs (Cs1 + Cdac2) Vref for both halves
+     - 0.74
    * - leakage at fs, 125 C, 1.26 V from the tables (50 um of 1 um PMOS, 40 um of
        sampling NMOS)
      - 0.98
    * - total, against 30 uA and the 15 uA stretch row
-     - 10.80
+     - 14.60
 
 This is a budget, not a measurement. The OTA sizing must hold these targets with
-headroom at every corner, and the pole-zero model will check the margins that the
-factor of two on the non-dominant pole is meant to give.
+headroom at every corner (M4 is a 64 um long stack), and the pole-zero model and the
+ota_noise bench will check the margins and the noise that these figures assume.
 
 Checks by a second method
 -------------------------
@@ -319,6 +340,8 @@ Checks by a second method
 - The second integrator's weight equals pi^2 / (3 OSR^3) / c1^2 within 1 %, and the
   noise bandwidth formula equals a numerical integral of the closed loop's response
   (``tests/test_budget_parts.py``, ``tests/test_budget_integrator.py``).
+- The loads' .noise of a single device agrees with the gm/ID tables' own within 5 %
+  (``tests/test_budget_loads.py``).
 - The thesis's case below runs the same allocation code on a published design.
 
 The thesis's case

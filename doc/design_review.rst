@@ -218,3 +218,74 @@ below has a part in this project.
        periods. At g = 5e-4 and 0.8 Vref the error is -5.418e-4 Vref, 1.8e-6 past the
        stated 5.4e-4 (``douse:budget:dc-error``). The plain loop stays within 1.3e-5.
        Planned: the datasheet line (``douse:views:datasheet``).
+
+Review of the noise allocation
+------------------------------
+
+The noise allocation replaced the plan's capacitors, OTA figures and current budget with
+its chosen point. The changed plan was reviewed once by a reviewer who saw only the
+requirements and the changed plan, and who checked device figures with scratch ngspice
+runs on the kit models. The allocation's first chosen point had Cs1 = 1.65 pF and
+10.8 uA in all. After the fixes below it has Cs1 = 2.18 pF, 14.6 uA in all and predicts
+81.65 dB at the worst tone at 125 C (``doc/budget.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The white density and the loads' flicker were understated at 125 C. With .noise of
+       the drawn devices the first OTA's input-referred white density was 100 nV/rtHz,
+       not 68.9, and four 4/4 um loads in series added 0.62e-10 V2 to 0.71e-10 V2 of
+       flicker, not 0.17e-10, so the worst tone fell to 79.9 dB against the 80 dB row.
+       The white noise of the loads came from a fixed 1.7 dB of the scratch sizing, and
+       the stack's flicker was scaled as if it were in strong inversion.
+     - high
+     - The white density and flicker of M4 and M7 come from ngspice .noise of the drawn
+       groups at every corner at 125 C, scaled with their current at the drawn density,
+       and the loads' flicker counts against the first integrator's noise. M4 became
+       sixteen 4/4 um devices in series (3.1 uS at 0.78 uA), and the allocation was run
+       again.
+     - tests/test_budget_loads.py compares the .noise of single devices with the gm/ID
+       tables, and tests/test_budget_integrator.py holds kT/C, the sampled noise and the
+       loads' flicker to the asked noise. The ota_noise bench will measure the OTA
+       (``douse:cell:dsm2_ota1``).
+   * - A2
+     - The noise bandwidth took the non-dominant pole at twice the unity-gain frequency,
+       the least the targets allow. At five times it is 48 % more, which alone drops the
+       chosen point to 81.1 dB.
+     - medium
+     - The second stage is sized for at least twice, and the noise bandwidth is taken at
+       four times, the most the OTA sizing may place the non-dominant poles, which the
+       targets state.
+     - tests/test_budget_integrator.py holds the design's noise bandwidth to its pole,
+       zero and the upper non-dominant pole. Planned: the pole-zero model and ota_noise
+       (``douse:ota:pole-zero``, ``douse:cell:dsm2_ota1``).
+   * - A3
+     - The plan still gave Cg = 6.4 fF and an 8 fF unit, which with the new Ci1 would give
+       g = 1.2e-3 and 78.9 dB in all.
+     - low
+     - doc/budget.rst and the ``[allocation]`` record give the drawn Cg and its g.
+     - tests/test_budget_build.py holds the chosen g between 3e-4 and 6e-4 and equal to
+       Cg / Ci1.
+   * - A4
+     - The capacitor arrays and the reference charge were counted for one half of the
+       fully differential block only.
+     - low
+     - The unit table gives both halves (466 units, 24.8 pF) and the reference charge
+       line is 2 fs (Cs1 + Cdac2) Vref.
+     - tests/test_budget_parts.py checks the reference line by hand.
+   * - A5
+     - The plan stated a ceiling of 86.0 dB for the Cg loop where its own quantization and
+       allowance gave 86.7 dB, because the trade took one g and the chosen point another.
+     - low
+     - The Cg loop is booked at the most quantization over 0.8 to 1.2 times its g, each
+       tone at its own most, because the drawn Cg is known to 10 % to 20 % only, and the
+       ceiling follows from that (85.5 dB).
+     - tests/test_budget_build.py checks the band in both row orders and refuses a sweep
+       without every gain of the band.

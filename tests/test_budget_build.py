@@ -2,6 +2,7 @@ import math
 import shutil
 from pathlib import Path
 
+import pandas as pd
 import pytest
 
 from douse import spec as specification
@@ -160,3 +161,40 @@ def test_missing_budget_record_fails(tmp_path):
 def test_missing_tables_fail(tmp_path):
     with pytest.raises(Exception, match="no gm/ID tables"):
         build.build(specification.load(SPEC), tmp_path / "out", tmp_path / "nowhere")
+
+
+def _sweep(rows):
+    return pd.DataFrame(rows, columns=["g", "tone_hz", "sqnr_db", "noise_v2", "y1_max_v", "y2_max_v"])
+
+
+G_ROWS = [(4e-4 * share, tone, 88.0 - index - 0.1 * number, 1e-11 * (index + 1) + 1e-12 * number, 0.4, 0.3)
+          for index, share in enumerate(build.G_SHARES) for number, tone in enumerate((113.0, 332.0))]
+
+
+@pytest.mark.parametrize("rows", [G_ROWS, G_ROWS[::-1]], ids=["rising", "falling"])
+def test_cg_band_books_each_tone_at_its_most_quantization(rows):
+    # Finding A5 of the allocation's review: a drawn Cg is known to 20 %
+    found = build.band(_sweep(rows), 4e-4).set_index("tone_hz")
+    assert found.noise_v2[113.0] == pytest.approx(5e-11)
+    assert found.noise_v2[332.0] == pytest.approx(5.1e-11)
+    assert found.sqnr_db[332.0] == pytest.approx(83.9)
+
+
+def test_cg_band_with_a_gain_missing_fails():
+    with pytest.raises(BudgetError, match="4 of the 5"):
+        build.band(_sweep([row for row in G_ROWS if row[0] != 4e-4 * 1.2]), 4e-4)
+
+
+def test_plain_loop_band_is_g_0_alone():
+    rows = G_ROWS + [(0.0, 113.0, 84.0, 2e-10, 0.4, 0.3), (0.0, 332.0, 83.0, 2.5e-10, 0.4, 0.3)]
+    found = build.band(_sweep(rows), 0.0).set_index("tone_hz")
+    assert list(found.noise_v2) == [2e-10, 2.5e-10]
+
+
+def test_the_sweep_holds_the_band_around_the_optimum():
+    plan = build.model_plan.read(specification.load(SPEC))
+    optimum = build.loops.optimum(plan)
+    found = build.gains(plan)
+    assert 0.0 in found
+    for share in build.G_SHARES:
+        assert any(math.isclose(value, optimum * share) for value in found)

@@ -128,7 +128,7 @@ def test_ktc_and_sampled_noise_add_up_to_the_asked_noise(allocation, name, noise
     kt = BOLTZMANN * (allocation.temp + 273.15)
     ktc = 4 * kt * (1 + stage.dac_share) / found.cs
     assert ktc == pytest.approx(found.ktc_v2, rel=1e-6)
-    assert ktc + found.sampled_v2 == pytest.approx(noise, rel=0.01)
+    assert ktc + found.sampled_v2 + found.load_flicker_per_sample == pytest.approx(noise, rel=0.01)
 
 
 @pytest.mark.parametrize("name, noise", [("int1", 1e-9), ("int2", 1e-8), ("int2", 1e-5)])
@@ -139,7 +139,7 @@ def test_sampled_noise_carries_the_spread(allocation, name, noise):
     assert found.sampled_v2 == pytest.approx(found.white_density * found.noise_bandwidth * spread ** 2, rel=1e-9)
 
     # Bandwidth of the design's own pole, zero gm3/Cc and non-dominant pole
-    bandwidth = integrator.noise_bandwidth(found.pole, found.gm3 / found.cc, stage.nondominant * found.unity,
+    bandwidth = integrator.noise_bandwidth(found.pole, found.gm3 / found.cc, stage.nondominant_noise * found.unity,
                                            found.beta, found.unity)
     assert found.noise_bandwidth == pytest.approx(bandwidth, rel=1e-9)
 

@@ -162,8 +162,14 @@ def test_group_of_a_garbled_entry_fails(allocation, entry):
 
 # Stage record
 
+def stage(allocation, budget, name, groups=None):
+    drawn = allocation.stages["int1"]
+    return record.stage(allocation.plan, budget, name, groups or allocation.groups[name], allocation.unit,
+                        drawn.loads, drawn.sources)
+
+
 def test_stage_of_the_record(allocation):
-    found = record.stage(allocation.plan, allocation.budget, "int2", allocation.groups["int2"], allocation.unit)
+    found = stage(allocation, allocation.budget, "int2")
     assert found.coefficient == allocation.plan.c2
     assert found.dac_share == pytest.approx(0.5, rel=1e-12)
     assert found.cs_min == pytest.approx(8 * allocation.unit, rel=1e-12)
@@ -175,12 +181,12 @@ def test_stage_of_the_record(allocation):
     lambda entry: entry.update(stepv=0.3),
     lambda entry: entry.update(step_v="0.3"),
     lambda entry: entry.update(end_error=math.nan),
-    lambda entry: entry.update(white_excess=True),
+    lambda entry: entry.update(nondominant_noise=True),
 ], ids=["missing key", "unknown key", "string value", "NaN value", "boolean value"])
 def test_stage_of_a_garbled_record_fails(allocation, edit):
     budget = stage_record(allocation, "int1", edit)
     with pytest.raises(BudgetError):
-        record.stage(allocation.plan, budget, "int1", allocation.groups["int1"], allocation.unit)
+        stage(allocation, budget, "int1")
 
 
 @pytest.mark.parametrize("key, inside, outside", [
@@ -190,12 +196,12 @@ def test_stage_of_a_garbled_record_fails(allocation, edit):
     ("gm1_over_gm3", 10.0, 10.0 + 1e-9),
     ("cc_min_ff", 1e-9, 0.0),
     ("cs_min_units", 1e-9, 0.0),
-    ("white_excess", 0.0, -1e-9),
+    ("nondominant_noise", 2.0, 2.0 - 1e-9),
 ])
 def test_stage_limits(allocation, key, inside, outside):
     def build_stage(value):
         budget = stage_record(allocation, "int1", lambda entry: entry.update({key: value}))
-        return record.stage(allocation.plan, budget, "int1", allocation.groups["int1"], allocation.unit)
+        return stage(allocation, budget, "int1")
 
     build_stage(inside)
     with pytest.raises(BudgetError):
@@ -204,7 +210,7 @@ def test_stage_limits(allocation, key, inside, outside):
 
 def test_stage_that_the_record_lacks_fails(allocation):
     with pytest.raises(BudgetError):
-        record.stage(allocation.plan, allocation.budget, "int3", allocation.groups["int1"], allocation.unit)
+        stage(allocation, allocation.budget, "int3", allocation.groups["int1"])
 
 
 def test_unknown_flags_extra_keys_and_allows_about():
@@ -556,8 +562,8 @@ SECOND = SimpleNamespace(current=3e-6)
 
 def test_lines(allocation):
     found = build.lines(allocation, FIRST, SECOND, 4e-12, 1e-12)
-    # 256 kHz x 5 pF x 0.6 V
-    assert found["reference_charge"] == pytest.approx(0.768e-6, rel=1e-12)
+    # Both halves, 2 x 256 kHz x 5 pF x 0.6 V
+    assert found["reference_charge"] == pytest.approx(1.536e-6, rel=1e-12)
     assert found["bias_and_replicas"] == pytest.approx(1e-6 + 1.5e-6 + 0.25 * 4e-6, rel=1e-12)
     assert (found["ota1"], found["ota2"]) == (12e-6, 3e-6)
     assert found["comparator"] == pytest.approx(0.3e-6) and found["clock_generator"] == pytest.approx(0.5e-6)

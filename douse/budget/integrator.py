@@ -33,6 +33,9 @@ class Stage:
     """Design constants of one integrator. Capacitances in F, currents in A, voltages differential.
 
     dac_share is the DAC capacitor over Cs where the DAC has its own capacitor, so its kT/C adds to the input's.
+    loads and sources give the drain-current noise of M4 and M7 against side current (see douse.budget.loads).
+    Their in-band flicker counts against the noise at flicker_weight, the integrator's in-band weight, and is left
+    out where that is 0, as for an integrator whose noise is shaped.
     """
 
     name: str
@@ -47,12 +50,15 @@ class Stage:
     load_hold: float
     gm1_over_gm3: float
     nondominant: float
-    white_excess: float
+    nondominant_noise: float
     cc_min: float
     cs_min: float
     input: Device
     cascode: Device
     driver: Device
+    loads: object
+    sources: object
+    flicker_weight: float = 0.0
     input_width_min: float = 0.0
 
 
@@ -82,6 +88,8 @@ class Design:
     load_integrate: float
     load_hold: float
     binding: tuple
+    # In band, referred to the integrator's input
+    load_flicker_v2: float = 0.0
 
     @property
     def current(self):
@@ -90,6 +98,12 @@ class Design:
     @property
     def ktc_v2(self):
         return self.ktc_share * self.noise_v2
+
+    @property
+    def load_flicker_per_sample(self):
+        """The loads' in-band flicker as the white noise per sample that would put as much in band."""
+        weight = self.stage.flicker_weight
+        return self.load_flicker_v2 / weight if weight > 0 else 0.0
 
     @property
     def sampled_v2(self):
@@ -137,6 +151,38 @@ def slew_needed(step, pole, lead, window, error):
     return high
 
 
+def _noise_at(stage, kt, gm1):
+    """(differential input-referred white density, in-band flicker of M4 and M7) for gm1, or None where the load
+    cannot carry the current. M3 and M4 carry gm3's current, and M7 adds what the input pair does not give."""
+    pair = gm1 / stage.input.gm_id
+    cascode = gm1 / (stage.gm1_over_gm3 * stage.cascode.gm_id)
+    try:
+        load_white, load_flicker, _ = stage.loads.at(max(pair, cascode))
+        source_white, source_flicker, _ = stage.sources.at(max(0.0, cascode - pair))
+    except BudgetError:
+        return None
+    white = 2 * (4 * kt * stage.input.noise_factor * gm1 + load_white + source_white) / gm1 ** 2
+    return white, 2 * (load_flicker + source_flicker) / gm1 ** 2
+
+
+def _input_gm(stage, kt, bandwidth, budget):
+    """(gm1, white density, load flicker) that spends budget (V2 per sample) on the sampled white noise and the
+    loads' in-band flicker referred to a sample, by fixed-point iteration, since the noise falls close to 1/gm1."""
+    gm1 = 8 * kt * stage.input.noise_factor * bandwidth / budget
+    for _ in range(60):
+        found = _noise_at(stage, kt, gm1)
+        if found is None:
+            return None
+        white, flicker = found
+        spent = white * bandwidth + (flicker / stage.flicker_weight if stage.flicker_weight > 0 else 0.0)
+        step = spent / budget
+        gm1 *= step
+        if abs(step - 1) < 1e-9:
+            found = _noise_at(stage, kt, gm1)
+            return None if found is None else (gm1, *found)
+    raise BudgetError(f"{stage.name}: the input pair's gm does not settle for a noise of {budget:.3g} V2")
+
+
 def _loads(stage, cs, cp):
     ci = cs / stage.coefficient
     summing = cs * (1 + stage.dac_share) + cp
@@ -163,13 +209,20 @@ def _at(stage, noise, share, pole, temp, window):
         ratio = stage.gm1_over_gm3
         unity = pole * (1 + beta * ratio) / beta
         zero = unity / ratio
-        bandwidth = noise_bandwidth(pole, zero, stage.nondominant * unity, beta, unity)
+        bandwidth = noise_bandwidth(pole, zero, stage.nondominant_noise * unity, beta, unity)
         white_budget = (1 - share) * noise / spread ** 2
-        gm1 = 8 * kt * stage.input.noise_factor * (1 + stage.white_excess) * bandwidth / white_budget
+        found = _input_gm(stage, kt, bandwidth, white_budget)
+        if found is None:
+            return None
+        gm1, white, load_flicker = found
         cc = gm1 / unity
         if cc < stage.cc_min:
             cc = stage.cc_min
             gm1 = unity * cc
+            found = _noise_at(stage, kt, gm1)
+            if found is None:
+                return None
+            white, load_flicker = found
         slew = slew_needed(stage.step_v, pole, 1 - pole / zero, window, stage.end_error)
         if math.isinf(slew):
             return None
@@ -193,9 +246,9 @@ def _at(stage, noise, share, pole, temp, window):
     binding.append("slew" if second > gm5 / stage.driver.gm_id else "non-dominant pole")
     # Noise actually left for the OTA after a floor on Cs
     share = min(share, 4 * kt * (1 + stage.dac_share) / (cs * noise))
-    return Design(stage, noise, share, cs, ci, cp, spread, beta, pole, unity, bandwidth,
-                  8 * kt * stage.input.noise_factor * (1 + stage.white_excess) / gm1, gm1, gm3, gm5, cc, slew,
-                  input_side, extra, second, width, load_integrate, load_hold, tuple(binding))
+    return Design(stage, noise, share, cs, ci, cp, spread, beta, pole, unity, bandwidth, white, gm1, gm3, gm5, cc,
+                  slew, input_side, extra, second, width, load_integrate, load_hold, tuple(binding),
+                  spread ** 2 * load_flicker if stage.flicker_weight > 0 else 0.0)
 
 
 # Current of a design that cannot settle, large and finite so that the bounded searches stay well behaved
@@ -228,7 +281,8 @@ def design(stage, noise, temp, window):
     pole, _ = best_pole(found.x)
     result = _at(stage, noise, found.x, pole, temp, window)
     if result is None:
-        raise BudgetError(f"{stage.name}: no design settles to {stage.end_error:g} in {window * 1e6:.3f} us")
+        raise BudgetError(f"{stage.name}: no design for {noise:.3g} V2 settles to {stage.end_error:g} in "
+                          f"{window * 1e6:.3f} us with loads that carry its current")
     return result
 
 

@@ -15,8 +15,8 @@ FEMTO = 1e-15
 VDS = 0.3
 DEVICES = ("input", "cascode", "driver")
 STAGE_KEYS = ("step_v", "end_error", "cp_fixed_ff", "cp_per_cs", "load_fixed_ff", "load_integrate_ff",
-              "load_hold_ff", "gm1_over_gm3", "nondominant", "white_excess", "cc_min_ff", "cs_min_units", "devices",
-              "load")
+              "load_hold_ff", "gm1_over_gm3", "nondominant", "nondominant_noise", "cc_min_ff", "cs_min_units",
+              "devices", "load", "source")
 TOP_KEYS = ("temp_c", "target_db", "report_db", "allowance_v2", "flicker_band_hz", "unit_side_um", "cg_side_um",
             "int1", "int2", "lines", "thesis")
 
@@ -98,7 +98,7 @@ def groups(tables, budget, name, temp, band):
     return {key: group(tables, f"{where} {key}", table(where, devices, key), temp, band) for key in DEVICES}
 
 
-def stage(plan, budget, name, found, unit):
+def stage(plan, budget, name, found, unit, loads, sources, flicker_weight=0.0):
     where = f"[budget.{name}]"
     record = table("[budget]", budget, name)
     unknown(where, record, STAGE_KEYS)
@@ -106,6 +106,10 @@ def stage(plan, budget, name, found, unit):
         coefficient, dac_share = plan.c1, 0.0
     else:
         coefficient, dac_share = plan.c2, plan.b2 / plan.c2
+
+    if number(where, record, "nondominant_noise", above=0) < number(where, record, "nondominant", above=0):
+        raise BudgetError(f"{where} nondominant_noise, the most the non-dominant poles may lie above the unity-gain "
+                          f"frequency, is under nondominant, the least")
 
     def device(item):
         return Device(item.worst_gm_id, item.noise_factor, item.id_per_um, item.cgg_per_um)
@@ -120,10 +124,11 @@ def stage(plan, budget, name, found, unit):
                  load_hold=number(where, record, "load_hold_ff", low=0) * FEMTO,
                  gm1_over_gm3=number(where, record, "gm1_over_gm3", above=0, high=10),
                  nondominant=number(where, record, "nondominant", above=0),
-                 white_excess=number(where, record, "white_excess", low=0),
+                 nondominant_noise=number(where, record, "nondominant_noise", above=0),
                  cc_min=number(where, record, "cc_min_ff", above=0) * FEMTO,
                  cs_min=number(where, record, "cs_min_units", above=0) * unit,
-                 input=device(found["input"]), cascode=device(found["cascode"]), driver=device(found["driver"]))
+                 input=device(found["input"]), cascode=device(found["cascode"]), driver=device(found["driver"]),
+                 loads=loads, sources=sources, flicker_weight=flicker_weight)
 
 
 # cap_mim_m3_1 at typical (kit model parameters camimc, cpmimc and m3_dw), fF/um2, fF/um and um
