@@ -28,7 +28,7 @@ model: $(MODEL)
 
 # Noise allocation: the budget record, both loops' trade of current against SNDR, and the thesis's case
 BUDGET := $(BUILD)/budget/allocation.toml
-$(BUDGET): $(GMID) $(SPEC) $(wildcard douse/budget/*.py douse/model/*.py) signoff/dsm2.limits.toml
+$(BUDGET): $(GMID) $(SPEC) $(wildcard douse/budget/*.py douse/model/*.py douse/spice/*.py) signoff/dsm2.limits.toml
 	$(PYTHON) -m douse budget $(SPEC) --tables $(BUILD)/gmid --out $(BUILD)/budget
 
 budget: $(BUDGET)

@@ -91,9 +91,7 @@ def _raw(path):
 def characterise(group, corner, temp, vdd, folder):
     """One row at the group's current: the gate voltage that carries it, gm, the white density (A2/Hz) and the
     in-band flicker integral (A2) from 10 Hz to 1 kHz."""
-    currents = [group.current]
     folder = Path(folder)
-    # The noise spectra are appended, so a file left by an earlier run must go first
     for stale in (folder / "dc" / "dc.raw", folder / "noise" / "noise.raw"):
         stale.unlink(missing_ok=True)
     try:
@@ -106,39 +104,32 @@ def characterise(group, corner, temp, vdd, folder):
         if not drain[0] < group.current < drain[-1]:
             raise BudgetError(f"{folder / 'dc'}: the stack carries {drain[0]:.3g} A to {drain[-1]:.3g} A, not its "
                               f"{group.current:.3g} A")
-        gates = np.interp(np.log(currents), np.log(drain), gate)
-        slope = np.gradient(np.log(drain), gate)
-        control = ["set appendwrite"]
-        for value in gates:
-            control += [f"alter vg dc={value:.6f}",
-                        f"noise v(out) vg dec {POINTS} {BAND[0]:g} {WHITE[1]:g} 1",
-                        "setplot noise1", "write noise.raw", "destroy all"]
-        execute(_deck(group, corner, temp, vdd, control), folder / "noise", timeout=120)
+        bias = float(np.interp(math.log(group.current), np.log(drain), gate))
+        gm = float(np.interp(bias, gate, np.gradient(np.log(drain), gate))) * group.current
+        execute(_deck(group, corner, temp, vdd, [f"alter vg dc={bias:.6f}",
+                                                 f"noise v(out) vg dec {POINTS} {BAND[0]:g} {WHITE[1]:g} 1",
+                                                 "setplot noise1", "write noise.raw"]), folder / "noise", timeout=120)
     except SpiceError as error:
         raise BudgetError(str(error)) from None
 
     plots = [plot for plot in _raw(folder / "noise" / "noise.raw") if "onoise_spectrum" in plot.names]
-    if len(plots) != len(currents):
-        raise BudgetError(f"{folder / 'noise'}: {len(plots)} noise spectra for {len(currents)} currents")
-    rows = []
-    for current, value, plot in zip(currents, gates, plots):
-        frequency = np.real(plot["frequency"])
-        spectrum = np.abs(plot["onoise_spectrum"]) ** 2
-        if not (np.isclose(frequency[0], BAND[0]) and np.isclose(frequency[-1], WHITE[1], rtol=0.01)) or \
-                not np.all(np.isfinite(spectrum)) or not np.all(spectrum > 0):
-            raise BudgetError(f"{folder / 'noise'}: the spectrum at {current:.3g} A is not a positive density from "
-                              f"{BAND[0]:g} Hz to {WHITE[1]:g} Hz")
-        top = frequency >= WHITE[0] * (1 - 1e-9)
-        white = float(np.trapezoid(spectrum[top], frequency[top]) / (frequency[top][-1] - frequency[top][0]))
-        plateau = float(spectrum[(frequency >= BAND[1] * (1 - 1e-9)) & (frequency <= WHITE[0] * (1 + 1e-9))].min())
-        inside = frequency <= BAND[1] * (1 + 1e-9)
-        flicker = float(np.trapezoid(np.clip(spectrum[inside] - plateau, 0, None), frequency[inside]))
-        if not flicker > 0:
-            raise BudgetError(f"{folder / 'noise'}: the spectrum at {current:.3g} A has no flicker part below "
-                              f"{BAND[1]:g} Hz")
-        rows.append({"corner": corner, "current": current, "vgs": float(value),
-                     "gm": float(np.interp(value, gate, slope)) * current, "white": white, "flicker": flicker})
-    return pd.DataFrame(rows, columns=COLUMNS)
+    if len(plots) != 1:
+        raise BudgetError(f"{folder / 'noise'}: {len(plots)} noise spectra, not one")
+    frequency = np.real(plots[0]["frequency"])
+    spectrum = np.abs(plots[0]["onoise_spectrum"]) ** 2
+    if not (np.isclose(frequency[0], BAND[0]) and np.isclose(frequency[-1], WHITE[1], rtol=0.01)) or \
+            not np.all(np.isfinite(spectrum)) or not np.all(spectrum > 0):
+        raise BudgetError(f"{folder / 'noise'}: the spectrum is not a positive density from {BAND[0]:g} Hz to "
+                          f"{WHITE[1]:g} Hz")
+    top = frequency >= WHITE[0] * (1 - 1e-9)
+    white = float(np.trapezoid(spectrum[top], frequency[top]) / (frequency[top][-1] - frequency[top][0]))
+    plateau = float(spectrum[(frequency >= BAND[1] * (1 - 1e-9)) & (frequency <= WHITE[0] * (1 + 1e-9))].min())
+    inside = frequency <= BAND[1] * (1 + 1e-9)
+    flicker = float(np.trapezoid(np.clip(spectrum[inside] - plateau, 0, None), frequency[inside]))
+    if not flicker > 0:
+        raise BudgetError(f"{folder / 'noise'}: the spectrum has no flicker part below {BAND[1]:g} Hz")
+    return pd.DataFrame([{"corner": corner, "current": group.current, "vgs": bias, "gm": gm, "white": white,
+                          "flicker": flicker}], columns=COLUMNS)
 
 
 @dataclass(frozen=True)
