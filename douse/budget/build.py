@@ -191,14 +191,13 @@ def allocate_room(setup, tables, room):
 
 # Contributors at a design point
 
-def contributors(setup, first, second, width, quantization):
-    """In-band noise (V2) by contributor at temp, for designs of both integrators."""
+def contributors(setup, first, second, width):
+    """In-band noise (V2) at temp by contributor other than quantization, for designs of both integrators."""
     kt = BOLTZMANN * (setup.temp + 273.15)
     a1, a2 = setup.weights["int1"], setup.weights["int2"]
     sampled = first.sampled_v2
     in_band = first.spread ** 2 * first.white_density * setup.plan.band
     return {
-        "quantization": quantization,
         "ktc_int1": a1 * 4 * kt / first.cs,
         "ota1_thermal_in_band": in_band,
         "ota1_sampled_white": a1 * sampled - in_band,
@@ -220,7 +219,6 @@ def sndr(setup, total):
 def leakage(setup):
     corner, temp, vds = LEAKAGE_POINT
     total = 0.0
-    line_record(setup.budget)
     entries = setup.budget["lines"]["leakage"]
     finger = max(setup.tables.grid["widths"])
     for entry in entries:
@@ -363,20 +361,25 @@ def cg_size(setup, ci1, target):
     return float(sides[index]), float(values[index])
 
 
-def realise(setup, point, sweep_g):
-    """Designs at an allocation, rounded to whole units, with the contributors at every tone."""
+def realise(setup, point):
+    """Designs of both integrators at an allocation, with their capacitors rounded to whole units."""
     first = integrator.design(integrator.with_width(setup.stages["int1"], point.width), point.allocation.noise[0],
                               setup.temp, setup.plan.phase)
     second = integrator.design(setup.stages["int2"], point.allocation.noise[1], setup.temp, setup.plan.phase)
     units = whole_units(setup, first, second)
     first = replace(first, cs=units["cs1"] * setup.unit, ci=units["ci1"] * setup.unit)
     second = replace(second, cs=units["cs2"] * setup.unit, ci=units["ci2"] * setup.unit)
+    return first, second, units
+
+
+def predict(setup, first, second, sweep_g):
+    """The contributors, quantization at the worst tone first, and the predicted SNDR at every tone."""
     per_tone = sweep_g[["tone_hz", "sqnr_db", "noise_v2"]].reset_index(drop=True)
-    noise = contributors(setup, first, second, first.input_width, 0.0)
-    thermal = sum(noise.values())
-    per_tone["sndr_db"] = [sndr(setup, quantization + thermal) for quantization in per_tone.noise_v2]
-    noise["quantization"] = float(per_tone.noise_v2[per_tone.sndr_db.idxmin()])
-    return first, second, units, noise, per_tone
+    thermal = contributors(setup, first, second, first.input_width)
+    total = sum(thermal.values())
+    per_tone["sndr_db"] = [sndr(setup, quantization + total) for quantization in per_tone.noise_v2]
+    noise = {"quantization": float(per_tone.noise_v2[per_tone.sndr_db.idxmin()]), **thermal}
+    return noise, per_tone
 
 
 # Pitch of the unit array, the side plus the kit's capm.2b spacing between plates over metal
@@ -528,13 +531,15 @@ def choose(base, sweep_frame):
         aim = target
         for _ in range(AIM_STEPS):
             point = allocate_room(chosen, cost, room_for(chosen, aim, quantization))
-            first, second, units, noise, per_tone = realise(chosen, point, band(sweep_frame, g))
-            cg_side, cg = (0.0, 0.0)
+            first, second, units = realise(chosen, point)
             if label == "cg":
                 cg_side, cg = cg_size(chosen, units["ci1"] * chosen.unit, g)
                 drawn = cg / (units["ci1"] * chosen.unit)
                 runs = loops.sweep(chosen.plan, [drawn * share for share in G_SHARES])
-                first, second, units, noise, per_tone = realise(with_loop(chosen, drawn), point, band(runs, drawn))
+                noise, per_tone = predict(with_loop(chosen, drawn), first, second, band(runs, drawn))
+            else:
+                cg_side, cg = 0.0, 0.0
+                noise, per_tone = predict(chosen, first, second, band(sweep_frame, g))
             if per_tone.sndr_db.min() >= target:
                 break
             aim += AIM_STEP_DB
@@ -627,7 +632,6 @@ def _format(value):
 def record_text(result):
     """The [allocation] record, between the generated markers."""
     choice, setup = result["choice"], result["setup"]
-    plan = setup.plan
     first = _ota(choice.first, setup.groups["int1"]["input"].l)
     first["flicker_v2"] = choice.noise["ota1_flicker_pair"] + choice.noise["ota1_flicker_loads"]
     second = _ota(choice.second, setup.groups["int2"]["input"].l)

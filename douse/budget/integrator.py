@@ -152,15 +152,12 @@ def slew_needed(step, pole, lead, window, error):
 
 
 def _noise_at(stage, kt, gm1):
-    """(differential input-referred white density, in-band flicker of M4 and M7) for gm1, or None where the load
-    cannot carry the current. M3 and M4 carry gm3's current, and M7 adds what the input pair does not give."""
+    """(differential input-referred white density, in-band flicker of M4 and M7) for gm1. M3 and M4 carry gm3's
+    current, and M7 adds what the input pair does not give."""
     pair = gm1 / stage.input.gm_id
     cascode = gm1 / (stage.gm1_over_gm3 * stage.cascode.gm_id)
-    try:
-        load_white, load_flicker, _ = stage.loads.at(max(pair, cascode))
-        source_white, source_flicker, _ = stage.sources.at(max(0.0, cascode - pair))
-    except BudgetError:
-        return None
+    load_white, load_flicker, _ = stage.loads.at(max(pair, cascode))
+    source_white, source_flicker, _ = stage.sources.at(max(0.0, cascode - pair))
     white = 2 * (4 * kt * stage.input.noise_factor * gm1 + load_white + source_white) / gm1 ** 2
     return white, 2 * (load_flicker + source_flicker) / gm1 ** 2
 
@@ -170,16 +167,12 @@ def _input_gm(stage, kt, bandwidth, budget):
     loads' in-band flicker referred to a sample, by fixed-point iteration, since the noise falls close to 1/gm1."""
     gm1 = 8 * kt * stage.input.noise_factor * bandwidth / budget
     for _ in range(60):
-        found = _noise_at(stage, kt, gm1)
-        if found is None:
-            return None
-        white, flicker = found
+        white, flicker = _noise_at(stage, kt, gm1)
         spent = white * bandwidth + (flicker / stage.flicker_weight if stage.flicker_weight > 0 else 0.0)
         step = spent / budget
         gm1 *= step
         if abs(step - 1) < 1e-9:
-            found = _noise_at(stage, kt, gm1)
-            return None if found is None else (gm1, *found)
+            return (gm1, *_noise_at(stage, kt, gm1))
     raise BudgetError(f"{stage.name}: the input pair's gm does not settle for a noise of {budget:.3g} V2")
 
 
@@ -211,18 +204,12 @@ def _at(stage, noise, share, pole, temp, window):
         zero = unity / ratio
         bandwidth = noise_bandwidth(pole, zero, stage.nondominant_noise * unity, beta, unity)
         white_budget = (1 - share) * noise / spread ** 2
-        found = _input_gm(stage, kt, bandwidth, white_budget)
-        if found is None:
-            return None
-        gm1, white, load_flicker = found
+        gm1, white, load_flicker = _input_gm(stage, kt, bandwidth, white_budget)
         cc = gm1 / unity
         if cc < stage.cc_min:
             cc = stage.cc_min
             gm1 = unity * cc
-            found = _noise_at(stage, kt, gm1)
-            if found is None:
-                return None
-            white, load_flicker = found
+            white, load_flicker = _noise_at(stage, kt, gm1)
         slew = slew_needed(stage.step_v, pole, 1 - pole / zero, window, stage.end_error)
         if math.isinf(slew):
             return None
@@ -282,13 +269,8 @@ def design(stage, noise, temp, window):
     result = _at(stage, noise, found.x, pole, temp, window)
     if result is None:
         raise BudgetError(f"{stage.name}: no design for {noise:.3g} V2 settles to {stage.end_error:g} in "
-                          f"{window * 1e6:.3f} us with loads that carry its current")
+                          f"{window * 1e6:.3f} us")
     return result
-
-
-def current_curve(stage, noises, temp, window):
-    """(noise, current) pairs over a list of noise powers."""
-    return [(noise, design(stage, noise, temp, window).current) for noise in noises]
 
 
 def slopes(curve):
