@@ -3,9 +3,9 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
 
-.PHONY: all gmid model budget allocation netlists layout views test signoff clean
+.PHONY: all gmid model budget allocation ota sizing netlists layout views test signoff clean
 
-all: gmid model budget netlists layout
+all: gmid model budget ota netlists layout
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -36,6 +36,17 @@ budget: $(BUDGET)
 # Copy the written record into the specification after a deliberate change; a test holds the two equal
 allocation: budget
 	$(PYTHON) -m douse.budget.build $(SPEC) $(BUDGET)
+
+# OTA sizing: sizes, headroom at every corner and temperature, the pole-zero model and the sizing record
+OTA := $(BUILD)/ota/sizing.toml
+$(OTA): $(GMID) $(SPEC) $(wildcard douse/ota/*.py douse/spice/*.py) douse/budget/record.py douse/circuits/netlist.py
+	$(PYTHON) -m douse ota $(SPEC) --tables $(BUILD)/gmid --out $(BUILD)/ota
+
+ota: $(OTA)
+
+# Copy the written record into the specification after a deliberate change; a test holds the two equal
+sizing: ota
+	$(PYTHON) -m douse.ota.build $(SPEC) $(OTA)
 
 netlists: $(VENV)/installed
 	$(PYTHON) -m douse netlists $(SPEC) --out $(BUILD)/netlists

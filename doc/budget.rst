@@ -4,7 +4,7 @@ Noise allocation
 The noise allocation decides how much noise each integrator of dsm2 may add, what that
 costs in current, and from that the capacitors and the OTA targets that the OTA sizing
 reads. ``make budget`` runs it (``python -m douse budget specs/dsm2.toml --tables
-build/gmid --out build/budget``, about 35 s) and writes its figures into
+build/gmid --out build/budget``, about 45 s) and writes its figures into
 ``build/budget``, summed up in ``budget.md``. The inputs it takes as given are the
 ``[budget]`` record of ``specs/dsm2.toml``. The point it chooses is the generated
 ``[allocation]`` record at the end of that file, which ``make allocation`` copies from
@@ -33,11 +33,13 @@ its in-band weight a1 (the second integrator's noise is shaped, so its F is left
 ``douse.budget.loads`` runs ngspice .noise on each drawn group at its own current at every
 corner at 125 C, because the tables hold single devices up to L = 4 um only, and a design
 that needs another current draws the group wider at the same density. The drawn M4 is
-sixteen 4/4 um nfet_01v8_lvt in series and M7 four 1/4 um pfet_01v8_lvt in series. For one
-4/4 um device and one 4/1 um pfet the run agrees with the tables' own .noise within 5 %
-(``tests/test_budget_loads.py``). A long stack's density rises again above a few hundred kHz,
-where its inner nodes stop degenerating the upper devices, so S4 is the mean density from
-100 kHz to 2 MHz, where the sampled noise is gathered.
+sixteen 8/4 um nfet_01v8_lvt in series and M7 four 1/4 um pfet_01v8_lvt in series. M4 is
+8 um wide because sixteen 4/4 um devices would need 0.37 V of saturation voltage at 125 C,
+which the NMOS side of the first stage cannot hold at sf and ff, while at 8 um they need
+0.26 V. For one 4/4 um device and one 4/1 um pfet the run agrees with the tables' own
+.noise within 5 % (``tests/test_budget_loads.py``). A long stack's density rises again
+above a few hundred kHz, where its inner nodes stop degenerating the upper devices, so S4
+is the mean density from 100 kHz to 2 MHz, where the sampled noise is gathered.
 
 Cs sets Ci = Cs/c, and the loads follow. In phase 2 the OTA drives Ci in series with
 Cs, Cdac and Cp, plus its output wiring and CMFB sense capacitors. In phase 1 it holds
@@ -93,7 +95,7 @@ the slope of log current against log noise, and ``douse budget`` prints where it
      - fixed parasitics (summing-node and output wiring), 7 % of Cs + Cc
    * - first
      - 2.6e-8 to 3.8e-7
-     - -0.72 to -0.05
+     - -0.76 to -0.07
      - the input pair's smallest width, set for its flicker share, whose gate loads
        the summing node
    * - first
@@ -101,18 +103,22 @@ the slope of log current against log noise, and ``douse budget`` prints where it
      - near 0
      - the 100 fF floor on Cc
    * - second
-     - 5e-8 to 2e-7
-     - -0.86 to -0.44
-     - fixed parasitics, 11 % to 38 % of Cs + Cc
+     - 5e-8 to 1.3e-7
+     - -0.87 to -0.72
+     - fixed parasitics, 10 % to 23 % of Cs + Cc
    * - second
-     - 3.2e-7 and up
-     - 0 to -0.16
+     - 2e-7 to 3.2e-7
+     - -0.51 to -0.23
+     - the floor of 8 units on Cs2
+   * - second
+     - 5e-7 and up
+     - -0.01 to 0
      - the floors of 8 units on Cs2 and of 100 fF on Cc
 
-The chosen first integrator sits at 2.3e-8 V2, where the slope is about -0.8, so it
-is already past the inverse law. The second sits on its floors. The input pair's flicker
-departs from the law in another way. It costs no current, only area, so it is a fixed
-part of the budget that current cannot buy down.
+The chosen first integrator sits at 2.0e-8 V2, where the slope is -0.89, so it is just
+past the inverse law. The second sits at 2.5e-7 V2 on its floor of 8 units on Cs2. The
+input pair's flicker departs from the law in another way. It costs no current, only area,
+so it is a fixed part of the budget that current cannot buy down.
 
 The whole loop
 --------------
@@ -129,12 +135,13 @@ ahead of it. The Cg loop moves neither by more than 1e-6 of itself.
 ``douse.budget.allocate`` minimises the total current under a total in-band noise with
 scipy (SLSQP on the logarithm of each noise) and gives the closed form of the thesis
 (equation 3.27) for costs of the form K/P. With K taken from Douse's model at the
-optimum, the two agree to 5.6e-9, and the first integrator takes 96.6 % of the
-integrators' output noise and 86 % of the OTA current. On Douse's own costs the closed
-form misplaces the second integrator's noise by a factor of 2 (largest relative
-difference 1.02), because that integrator sits on its floors where its current does not
-fall with noise. ``build/budget/share.png`` shows the current of both OTAs against the
-first integrator's share of the output noise, with the optimum marked.
+optimum, the two agree to 6.7e-8, and the first integrator takes 96.2 % of the
+integrators' output noise and 88 % of the OTA current. On Douse's own costs the closed
+form misplaces the second integrator's noise by a factor of 1.8 (largest relative
+difference 0.83), because that integrator sits on its floor of 8 units on Cs2, where its
+current falls far more slowly than 1/P. ``build/budget/share.png`` shows the current of
+both OTAs against the first integrator's share of the output noise, with the optimum
+marked.
 
 Two loops
 ---------
@@ -217,14 +224,14 @@ each loop's ceiling (85.5 dB for the Cg loop as booked, 83.3 dB for the plain lo
      - Plain loop (uA)
      - Cg loop (uA)
    * - 81.5 dB
-     - 15.64
-     - 9.64
+     - 16.49
+     - 10.10
    * - 82 dB
-     - 22.13
-     - 11.32
+     - 23.33
+     - 11.90
    * - 83 dB
-     - 99.92
-     - 16.85
+     - 105.31
+     - 17.70
    * - 86 dB (stretch row)
      - not reached
      - not reached
@@ -237,36 +244,37 @@ expected. The chosen point is drawn as follows:
 
    * - Contributor
      - In band (V2)
-   * - quantization at the worst tone (332 Hz, most over 0.8 to 1.2 times g = 3.9e-4)
-     - 0.82e-10
-   * - kT/C of the first integrator (Cs1 = 2.18 pF)
-     - 0.79e-10
+   * - quantization at the worst tone (332 Hz, most over 0.8 to 1.2 times g = 4.04e-4)
+     - 0.91e-10
+   * - kT/C of the first integrator (Cs1 = 2.61 pF)
+     - 0.66e-10
    * - first OTA, white noise in the band
      - 0.06e-10
    * - first OTA, white noise sampled into the band
-     - 0.79e-10
-   * - first OTA, input-pair flicker (113/1 um)
-     - 0.13e-10
+     - 0.81e-10
+   * - first OTA, input-pair flicker (127/1 um)
+     - 0.12e-10
    * - first OTA, flicker of M4 and M7
-     - 0.13e-10
+     - 0.06e-10
    * - second integrator, first-order shaped
      - 0.06e-10
    * - settling error and distortion
      - 0.30e-10
    * - predicted SNDR at 113, 332 and 910 Hz
-     - 81.71 dB, 81.65 dB, 81.82 dB
+     - 81.96 dB, 81.80 dB, 82.22 dB
 
 The capacitors are whole units of a 5 x 5 um cap_mim_m3_1 (53.3 fF at typical from the
 kit's area, perimeter and width change). Each half of the fully differential block holds
-Cs1 = 41, Ci1 = 164, Cs2 = 8, Cdac2 = 4 and Ci2 = 16 units, so the block draws 466 units,
-24.8 pF and about 17900 um2 at a 6.2 um pitch before dummies. Cg is a 1.15 x 1.15 um
-square of 3.39 fF, which gives g = 3.9e-4 with Ci1 = 8.74 pF (the kit's rule capm.1 allows
-1 um). The matching of a ratio is set by the area of the capacitors and hardly by the unit.
-The kit's mismatch term (2.8 % um over the square root of the area) gives 0.10 % for c1,
-0.24 % for c2 and 0.31 % for b2 with units of 3 um to 10 um (``build/budget/units.csv``).
-The unit therefore sets the granularity and the array area. The 5 um unit draws the
-least capacitance of the candidates with an array within 7 % of the smallest, while 10 um
-units would draw 28.5 pF because Cs2 has at least 8 units.
+Cs1 = 49, Ci1 = 196, Cs2 = 8, Cdac2 = 4 and Ci2 = 16 units, so the block draws 546 units,
+29.1 pF and about 21000 um2 at a 6.2 um pitch before dummies. Cg is a 1.3 x 1.3 um
+square of 4.22 fF, which gives g = 4.04e-4 with Ci1 = 10.44 pF (the kit's rule capm.1
+allows 1 um). The matching of a ratio is set by the area of the capacitors and hardly by
+the unit. The kit's mismatch term (2.8 % um over the square root of the area) gives at
+most 0.09 % for c1, 0.24 % for c2 and 0.31 % for b2 with units of 3 um to 10 um
+(``build/budget/units.csv``). The unit therefore sets the granularity and the array area.
+The 5 um unit draws the least capacitance of the candidates with an array within 9 % of
+the smallest, while 10 um units would draw 32.6 pF because Cs2 must then round its
+426 fF floor up to four units (826 fF) to keep Cdac2 whole.
 
 .. list-table:: OTA targets (``[allocation.ota1]`` and ``[allocation.ota2]``)
    :header-rows: 1
@@ -275,19 +283,19 @@ units would draw 28.5 pF because Cs2 has at least 8 units.
      - First OTA
      - Second OTA
    * - gm1, gm3, gm5 (uS)
-     - 13.9, 25.2, 32.2
-     - 0.97, 1.77, 6.76
+     - 15.5, 28.3, 37.7
+     - 1.18, 2.14, 6.79
    * - Cc (pF)
-     - 1.88
-     - 0.16
+     - 2.12
+     - 0.20
    * - unity-gain frequency (MHz)
      - 1.17
      - 0.94
    * - phase 2: beta, load (pF), closed-loop pole (MHz)
-     - 0.77, 2.19, 0.63
+     - 0.77, 2.56, 0.63
      - 0.53, 0.57, 0.38
    * - phase 1: beta, load (pF)
-     - 0.95, 1.09
+     - 0.95, 1.13
      - 0.87, 0.29
    * - non-dominant poles over the unity-gain frequency
      - 2 to 4
@@ -296,14 +304,14 @@ units would draw 28.5 pF because Cs2 has at least 8 units.
      - 0.57
      - 0.46
    * - input pair, M7, second stage (uA a side)
-     - 0.84, 0.71, 2.59
-     - 0.059, 0.050, 0.54
+     - 0.94, 0.80, 3.03
+     - 0.071, 0.061, 0.55
    * - input pair (um)
-     - 113/1
-     - 7.9/1
+     - 127/1
+     - 9.6/1
    * - white noise (nV/rtHz), noise bandwidth (MHz)
-     - 61.9, 1.92
-     - 234, 0.99
+     - 64.0, 1.92
+     - 233, 0.98
 
 .. list-table:: Current budget (``[allocation.current_ua]``)
    :header-rows: 1
@@ -311,22 +319,22 @@ units would draw 28.5 pF because Cs2 has at least 8 units.
    * - Line
      - uA
    * - first OTA
-     - 8.29
+     - 9.54
    * - second OTA
-     - 1.31
+     - 1.36
    * - bias, IBIAS and replicas (VCMI replica of one input branch, M5 replica at a quarter)
-     - 2.49
+     - 2.70
    * - comparator (0.23 uA static at fs, 125 C from its bench, with its switching)
      - 0.30
    * - clock generator (estimate until its bench exists)
      - 0.50
    * - reference charge, 2 fs (Cs1 + Cdac2) Vref for both halves
-     - 0.74
+     - 0.87
    * - leakage at fs, 125 C, 1.26 V from the tables (50 um of 1 um PMOS, 40 um of
        sampling NMOS)
      - 0.98
    * - total, against 30 uA and the 15 uA stretch row
-     - 14.60
+     - 16.24
 
 This is a budget, not a measurement. The OTA sizing must hold these targets with
 headroom at every corner (M4 is a 64 um long stack), and the pole-zero model and the

@@ -26,8 +26,12 @@ First review
      - The output loop drives the M6 gates (one inversion). The first stage has its
        own loop on M4, holding the M3 drains at the gate-source voltage of an M5
        replica. Bench-only replicas keep the same connection and sign.
-     - Planned: common-mode probe in ota_loop (row int1_cm_phase_margin), a sign test
-       of the sympy model and a power-up transient at all 15 points
+     - The sign test of the sympy model (tests/test_ota_polezero.py) finds the output
+       loop on M6 and the first-stage loop on M4 restoring and the output sense on M4
+       latching, for two parameter sets, and ``make ota`` refuses a sizing whose loops
+       do not restore. The ngspice proof holds both loops with bench-only replicas of
+       the same sign (tests/test_ota_spice.py). Planned: common-mode probe in ota_loop
+       (row int1_cm_phase_margin) and a power-up transient at all 15 points
        (``douse:cell:dsm2_ota1``).
    * - R2
      - The ideal loop gives 85.2 dB at -6 dBFS, not 90 dB, and the OTA white noise
@@ -50,8 +54,10 @@ First review
        keeps the noise transfer function and the ideal SNDR.
      - The swing check of the behavioural loop (tests/test_model_swing.py) passes at
        -6 dBFS against the range of the scratch second stage at ss, 1.14 V, 125 C, and
-       misses at full scale (``douse:model:full-scale-swing``). Planned: the range from
-       the headroom check (``douse:ota:sizing``).
+       misses at full scale (``douse:model:full-scale-swing``). The range is the one the
+       OTA sizing's headroom check writes for each point into the sizing record
+       (tests/test_model_swing.py reads it, tests/test_ota_sizing.py holds it to M5's and
+       M6's saturation voltages).
    * - R4
      - A delay line of minimum-length logic PMOS leaks 21 uA to 36 uA at 1.26 V and
        125 C, which breaks supply_current.
@@ -72,8 +78,10 @@ First review
        ngspice comparison in tests/test_model_settling_spice.py), and the noise
        allocation sizes gm1, gm3 and the slew current for it
        (tests/test_budget_integrator.py holds the design's pole to that expression).
-       Planned: settle bench at 125 C and a unit test of the pole-zero model
-       (``douse:ota:pole-zero``, ``douse:cell:dsm2_int1``).
+       The pole-zero model reduces to that pole where the parasitics vanish, at two
+       feedback factors (tests/test_ota_polezero.py), and gives 0.66 MHz to 0.68 MHz at
+       125 C for the sized first OTA against the 0.63 MHz allocated. Planned: settle
+       bench at 125 C (``douse:cell:dsm2_int1``).
    * - R6
      - A 2/0.35 and 4/0.35 transmission gate has 292 kOhm at 0.55 V at ss, -40 C,
        1.14 V, so sampling on Cs1 leaves a residue of millivolts that no row sees.
@@ -100,7 +108,11 @@ First review
      - ota_loop finds every unity crossing in both phases and prints the smallest
        margin. The pole-zero model predicts the Cc/4 margin first, and a fault that
        still passes stays listed as a miss.
-     - Planned: ota_loop, pz_compare and the Cc/4 fault (``douse:fault:cc-quarter``).
+     - The pole-zero model finds every unity crossing in both phases and reports the
+       smallest margin (tests/test_ota_polezero.py holds two crossings in both orders).
+       With Cc/4 it predicts 90.2 deg at the worst point of the sized first OTA
+       (``make ota``), so the fault is expected to pass and will stand as a miss.
+       Planned: ota_loop, pz_compare and the Cc/4 fault (``douse:fault:cc-quarter``).
    * - R9
      - About 225 bench runs at 20 s each do not fit the 60 minutes of CI on two cores.
      - medium

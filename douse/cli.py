@@ -1,4 +1,4 @@
-"""Command line: douse netlists|layout|gmid|model|budget SPEC --out DIR."""
+"""Command line: douse netlists|layout|gmid|model|budget|ota SPEC --out DIR."""
 
 import argparse
 import sys
@@ -13,6 +13,7 @@ from douse.gmid.table import TableError
 from douse.kit import KitError
 from douse.layout.primitives import LayoutError
 from douse.model.integrator import ModelError
+from douse.ota.errors import OtaError
 from douse.spec import SpecError
 from douse.spice.run import SpiceError
 
@@ -66,7 +67,19 @@ def budget(spec, out, jobs=None, tables=None):
         print(note)
 
 
-COMMANDS = {"netlists": netlists, "layout": layout, "gmid": gmid, "model": model, "budget": budget}
+def ota(spec, out, jobs=None, tables=None):
+    from douse.ota.build import build
+
+    results, seconds = build(spec, out, tables)
+    for name, result in results.items():
+        least = {phase: result.least(phase).phases[phase] for phase in ("integrate", "hold")}
+        quarter = min(point.quarter.smallest for point in result.points)
+        print(f"{result.sizing.choices.cell}: least phase margin {least['integrate'].smallest:.1f} deg integrating, "
+              f"{least['hold'].smallest:.1f} deg holding, {quarter:.1f} deg integrating with Cc/4")
+    print(f"wrote the OTA sizing in {out} in {seconds:.0f} s")
+
+
+COMMANDS = {"netlists": netlists, "layout": layout, "gmid": gmid, "model": model, "budget": budget, "ota": ota}
 
 
 def main(argv=None):
@@ -76,16 +89,16 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--jobs", type=int, help="simulations run side by side (default: one per core)")
     parser.add_argument("--tables", type=Path, default=Path("build/gmid"),
-                        help="gm/ID tables, for douse model and douse budget")
+                        help="gm/ID tables, for douse model, budget and ota")
     args = parser.parse_args(argv)
     if args.jobs is not None and args.jobs < 1:
         parser.error("--jobs must be at least 1")
     try:
-        options = {"tables": args.tables} if args.command in ("model", "budget") else {}
+        options = {"tables": args.tables} if args.command in ("model", "budget", "ota") else {}
         COMMANDS[args.command](specification.load(args.spec), args.out, args.jobs, **options)
     # The switch, plot and mismatch code report a bad record or size as ValueError.
     except (SpecError, KitError, NetlistError, LayoutError, GridError, SpiceError, TableError, NativeError,
-            ModelError, BudgetError, ValueError) as error:
+            ModelError, BudgetError, OtaError, ValueError) as error:
         print(f"douse: {error}", file=sys.stderr)
         return 2
     return 0

@@ -18,9 +18,9 @@ def checked(tables):
     return build.swing_check(spec, tables, record.read(spec))
 
 
-def test_range_at_the_swing_point_is_set_by_the_pmos_source(tables):
-    found = swing.output_range(tables, specification.load(SPEC), "ss", 125.0)
-    # M6 at 3 uA needs about 0.2 V at ss and 125 C, M5 about 0.07 V
+def test_range_at_the_swing_point_is_set_by_the_pmos_source():
+    found = swing.output_range(specification.load(SPEC), "ss", 125.0)
+    # M6 at 3 uA needs about 0.15 V at ss and 125 C, M5 about 0.09 V
     assert found.high - found.vcm < found.vcm - found.low
     assert found.differential == pytest.approx(2 * (found.high - found.vcm))
     assert 0.4 < found.differential < 0.8
@@ -82,13 +82,35 @@ def test_fitting_level_reads_levels_in_order_whatever_the_rows():
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("current_ua = 3.0}\nsource", "current_ua = -3.0}\nsource", "current_ua must be a number above 0"),
-    ('source = {device = "pfet_01v8_lvt", w = 4.0, l = 1.0, nf = 1, current_ua = 3.0}', "", "source must be a table"),
-    ("w = 4.0, l = 1.0, nf = 1,", "w = 4.0, l = 1.0,", "has no nf"),
+    ("out_high = ", "out_top = ", "lacks one of"),
+    ('[[sizing.ota1.points]]\ncorner = "ss"\ntemp = 125', '[[sizing.ota1.points]]\ncorner = "ss"\ntemp = 126',
+     "0 rows for ss, 125 C"),
 ])
-def test_garbled_output_stage_fails(tables, edited, old, new, words):
+def test_garbled_output_range_fails(edited, old, new, words):
     with pytest.raises(ModelError, match=words):
-        swing.output_range(tables, edited(SPEC, old, new), "ss", 125.0)
+        swing.output_range(edited(SPEC, old, new), "ss", 125.0)
+
+
+def test_record_without_range_rows_fails(tmp_path):
+    copy = tmp_path / "dsm2.toml"
+    copy.write_text(SPEC.read_text().replace("[[sizing.ota1.points]]", "[[sizing.ota1.rows]]"))
+    with pytest.raises(ModelError, match="no \\[\\[sizing.ota1.points\\]\\] rows"):
+        swing.output_range(specification.load(copy), "ss", 125.0)
+
+
+def _row_edit(key, value):
+    """(old, new) that give the ss, 125 C row's key another value."""
+    text = SPEC.read_text()
+    start = text.index('[[sizing.ota1.points]]\ncorner = "ss"\ntemp = 125')
+    at = text.index(f"{key} = ", start)
+    return text[start:text.index("\n", at)], text[start:at] + f"{key} = {value}"
+
+
+@pytest.mark.parametrize("key, value, words", [("out_high", "0.55", "does not hold the common mode"),
+                                               ("out_low", '"low"', "must be a voltage")])
+def test_range_row_that_is_wrong_fails(edited, key, value, words):
+    with pytest.raises(ModelError, match=words):
+        swing.output_range(edited(SPEC, *_row_edit(key, value)), "ss", 125.0)
 
 
 def test_model_command_without_tables_fails(tmp_path, capsys):

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 from douse.budget.allocate import BudgetError
 from douse.budget.integrator import Device, Stage
+from douse.circuits.netlist import CAP_SIDE
 from douse.gmid.table import TableError
 from douse.model import plan as model_plan
 from douse.model.integrator import BOLTZMANN, ModelError
@@ -135,8 +136,6 @@ def stage(plan, budget, name, found, unit, loads, sources, flicker_weight=0.0):
 CAP_AREA = 2.0
 CAP_PERIMETER = 0.19
 CAP_WIDTH_CHANGE = -0.025
-# Side of a cap_mim_m3_1 square between the kit's rules capm.1 and capm.6, um
-CAP_SIDE = (1.0, 20.0)
 # Relative sigma of one capacitor, 1 % times this over the square root of its area in um2 (kit model)
 CAP_MISMATCH = 2.8
 

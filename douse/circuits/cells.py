@@ -1,6 +1,6 @@
 """Every cell's generated schematic."""
 
-from douse.circuits import comparator, netlist
+from douse.circuits import comparator, netlist, ota
 
 
 def header(name, spec):
@@ -8,5 +8,5 @@ def header(name, spec):
 
 
 def netlists(spec):
-    built = [comparator.comparator(spec)]
+    built = [comparator.comparator(spec), *ota.cores(spec)]
     return {cell.name: netlist.spice(cell, header(cell.name, spec)) for cell in built}

@@ -4,6 +4,8 @@ from dataclasses import dataclass, field
 
 from douse.kit import DEVICES, LOGIC_PMOS_MIN_L, KitError, least_length, model_name
 
+# Sides of a cap_mim_m3_1 square between the kit's rules capm.1 and capm.6, um
+CAP_SIDE = (1.0, 20.0)
 # Contacted diffusion length beside a gate, for junction areas and perimeters
 DIFFUSION_UM = 0.29
 
@@ -43,6 +45,18 @@ class Mos:
                 2 * drains * (self.w + DIFFUSION_UM), 2 * sources * (self.w + DIFFUSION_UM))
 
 
+@dataclass(frozen=True)
+class Capacitor:
+    """One square of cap_mim_m3_1, w by l um, between a and b."""
+
+    name: str
+    a: str
+    b: str
+    w: float
+    l: float
+    device: str = "cap_mim_m3_1"
+
+
 @dataclass
 class Subckt:
     name: str
@@ -56,7 +70,11 @@ class Subckt:
         raise NetlistError(f"{self.name} has no device {name}")
 
     def nets(self):
-        return sorted({net for one in self.devices for net in (one.d, one.g, one.s, one.b)})
+        return sorted({net for one in self.devices for net in _terminals(one)})
+
+
+def _terminals(one):
+    return (one.a, one.b) if isinstance(one, Capacitor) else (one.d, one.g, one.s, one.b)
 
 
 def check(subckt, off_pmos=()):
@@ -65,6 +83,12 @@ def check(subckt, off_pmos=()):
     if len(set(names)) != len(names):
         raise NetlistError(f"{subckt.name}: device names repeat")
     for one in subckt.devices:
+        if isinstance(one, Capacitor):
+            if one.device != "cap_mim_m3_1" or not (CAP_SIDE[0] - 1e-9 <= min(one.w, one.l)
+                                                     and max(one.w, one.l) <= CAP_SIDE[1] + 1e-9):
+                raise NetlistError(f"{subckt.name}/{one.name}: a cap_mim_m3_1 side lies from {CAP_SIDE[0]:g} um to "
+                                   f"{CAP_SIDE[1]:g} um, not {one.w:g} by {one.l:g} um")
+            continue
         if one.device not in DEVICES:
             raise KitError(f"{subckt.name}/{one.name}: unknown device {one.device!r}")
         limits = DEVICES[one.device]
@@ -90,6 +114,9 @@ def spice(subckt, header):
     lines = [f"* {line}" for line in header]
     lines.append(f".subckt {subckt.name} {' '.join(subckt.ports)}")
     for one in subckt.devices:
+        if isinstance(one, Capacitor):
+            lines.append(f"X{one.name} {one.a} {one.b} sky130_fd_pr__{one.device} W={one.w:g} L={one.l:g}")
+            continue
         # The kit's models take W as the whole width and bin on W / nf.
         ad, as_, pd, ps = one.junctions()
         lines.append(f"X{one.name} {one.d} {one.g} {one.s} {one.b} {model_name(one.device)} L={one.l:g} W={one.total_w:g} nf={one.nf} "

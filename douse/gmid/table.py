@@ -57,6 +57,7 @@ class Tables:
         self.grid = manifest["grid"]
         self._frames = dict(frames or {})
         self._cubes = {}
+        self._vds_curves = {}
 
     @property
     def corners(self):
@@ -128,8 +129,10 @@ class Tables:
             for index_l in (low, high):
                 pair = []
                 for index_vsb in ((0,) if noisy else (vsb_low, vsb_high)):
-                    block = cube[name][index_l, first:, index_vsb, :]
-                    pair.append(_pchip(vds_points, block, vds, axis=0))
+                    key = (device, corner, float(temp), float(w), name, index_l, index_vsb)
+                    if key not in self._vds_curves:
+                        self._vds_curves[key] = _curve(vds_points, cube[name][index_l, first:, index_vsb, :], axis=0)
+                    pair.append(self._vds_curves[key](vds))
                 corners.append(pair[0] if noisy else _blend(pair[0], pair[1], share_vsb))
             curves[name] = _blend(corners[0], corners[1], share_l)
         return curves

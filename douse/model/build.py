@@ -35,7 +35,7 @@ def conditions(spec, tables, plan, corner, temp):
     records = {gate.name: gate for gate in gates.gates(spec)}
     names = {name for stage in plan.switches.values() for name in stage.values()}
     curves = {name: gates.curve(tables, records[name], corner, temp) for name in sorted(names)}
-    limit = swing.output_range(tables, spec, corner, temp).differential
+    limit = swing.output_range(spec, corner, temp).differential
     return loop.Conditions(temp_c=temp, ranges=(limit, limit), resistance=curves)
 
 

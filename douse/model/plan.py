@@ -110,7 +110,7 @@ def read(spec):
 
     model = table(where, spec.table, "model")
     unknown(f"{where} [model]", model, ("periods_log2", "seed", "amplitude", "tones_hz", "nonoverlap_ns",
-                                         "vcmi", "int1", "int2", "ota1", "ota2", "output_stage", "cascade", "g"))
+                                         "vcmi", "int1", "int2", "ota1", "ota2", "cascade", "g"))
     at = f"{where} [model]"
     periods = number(at, model, "periods_log2", low=10, high=22, whole=True)
     # No g is the plain loop, with both NTF zeros at DC

@@ -5,12 +5,11 @@ import numbers
 from dataclasses import dataclass
 
 from douse.gmid import switches
-from douse.gmid.switches import supply
 from douse.model.integrator import ModelError
 
-DEVICE_KEYS = ("device", "w", "l", "nf", "current_ua")
-# Drain voltage at which each saturation voltage is read
-VDS = 0.3
+# The OTA whose outputs carry the states, and the keys of its rows in the sizing record
+OTA = "ota1"
+ROW_KEYS = ("corner", "temp", "out_low", "out_high")
 
 
 @dataclass(frozen=True)
@@ -29,40 +28,37 @@ class Range:
         return 2 * min(self.high - self.vcm, self.vcm - self.low)
 
 
-def _device(where, record):
-    if not isinstance(record, dict):
-        raise ModelError(f"{where} must be a table of {', '.join(DEVICE_KEYS)}, not {record!r}")
-    if missing := [key for key in DEVICE_KEYS if key not in record]:
-        raise ModelError(f"{where} has no {', '.join(missing)}")
-    for key in ("w", "l", "current_ua"):
-        value = record[key]
-        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
-            raise ModelError(f"{where} {key} must be a number above 0, not {value!r}")
-    if isinstance(record["nf"], bool) or not isinstance(record["nf"], int) or record["nf"] < 1:
-        raise ModelError(f"{where} nf must be a whole number of at least 1, not {record['nf']!r}")
-    return record
+def _voltage(where, row, key):
+    value = row.get(key)
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise ModelError(f"{where} {key} must be a voltage, not {value!r}")
+    return float(value)
 
 
-def output_range(tables, spec, corner, temp):
-    """Range of the first OTA's outputs from the saturation voltages of M5 and M6 in the tables, each kept
-    [native] margin clear, as the headroom rule asks."""
-    model = spec.section("model")
-    stage = model.get("output_stage")
-    if not isinstance(stage, dict):
-        raise ModelError(f"{spec.path}: no [model.output_stage] table")
-    driver = _device(f"{spec.path} [model.output_stage] driver", stage.get("driver"))
-    source = _device(f"{spec.path} [model.output_stage] source", stage.get("source"))
-    margin = spec.section("native").get("margin")
-    if isinstance(margin, bool) or not isinstance(margin, numbers.Real) or not margin >= 0:
-        raise ModelError(f"{spec.path}: [native] margin must be a voltage of at least 0, not {margin!r}")
-    vdd = supply(tables, corner)
-    saturation = {}
-    for name, record in (("driver", driver), ("source", source)):
-        found = tables.bias(record["device"], corner, temp, record["w"], record["l"],
-                            record["current_ua"] * 1e-6 / record["nf"], VDS)
-        saturation[name] = found["vdsat"]
-    return Range(corner, temp, saturation["driver"] + margin, vdd - saturation["source"] - margin,
-                 spec.section("levels")["vcm"])
+def output_range(spec, corner, temp, ota=OTA):
+    """Range of an OTA's outputs at a point, from the headroom check's rows in the sizing record: M5 and M6 each
+    keep their saturation voltage plus the margin."""
+    sizing = spec.table.get("sizing")
+    rows = sizing.get(ota, {}).get("points") if isinstance(sizing, dict) and isinstance(sizing.get(ota), dict) \
+        else None
+    if not isinstance(rows, list) or not rows:
+        raise ModelError(f"{spec.path}: no [[sizing.{ota}.points]] rows of the OTA's headroom check; write them "
+                         f"with make sizing")
+    where = f"{spec.path} [[sizing.{ota}.points]]"
+    found = []
+    for row in rows:
+        if not isinstance(row, dict) or any(key not in row for key in ROW_KEYS):
+            raise ModelError(f"{where} row {row!r} lacks one of {', '.join(ROW_KEYS)}")
+        if row["corner"] == corner and math.isclose(_voltage(where, row, "temp"), temp):
+            found.append(row)
+    if len(found) != 1:
+        raise ModelError(f"{where} holds {len(found)} rows for {corner}, {temp:g} C, not one")
+    low, high = _voltage(where, found[0], "out_low"), _voltage(where, found[0], "out_high")
+    vcm = spec.section("levels")["vcm"]
+    if not 0 <= low < vcm < high:
+        raise ModelError(f"{where} at {corner}, {temp:g} C: the range {low:g} V to {high:g} V does not hold the "
+                         f"common mode {vcm:g} V")
+    return Range(corner, float(temp), low, high, vcm)
 
 
 def largest(items, what="state"):
