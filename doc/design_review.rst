@@ -276,8 +276,11 @@ runs on the kit models. The allocation's first chosen point had Cs1 = 1.65 pF an
        four times, the most the OTA sizing may place the non-dominant poles, which the
        targets state.
      - tests/test_budget_integrator.py holds the design's noise bandwidth to its pole,
-       zero and the upper non-dominant pole. Planned: the pole-zero model and ota_noise
-       (``douse:ota:pole-zero``, ``douse:cell:dsm2_ota1``).
+       zero and the upper non-dominant pole. The pole-zero model of the sized first OTA
+       puts its pair near 18 MHz at 125 C, far above four times the unity-gain
+       frequency, and gives 3.9 MHz to 4.3 MHz of noise bandwidth against the 1.92 MHz
+       booked (``douse:ota:noise-bandwidth``). Planned: ota_noise
+       (``douse:cell:dsm2_ota1``).
    * - A3
      - The plan still gave Cg = 6.4 fF and an 8 fF unit, which with the new Ci1 would give
        g = 1.2e-3 and 78.9 dB in all.
@@ -301,3 +304,69 @@ runs on the kit models. The allocation's first chosen point had Cs1 = 1.65 pF an
        ceiling follows from that (85.5 dB).
      - tests/test_budget_build.py checks the band in both row orders and refuses a sweep
        without every gain of the band.
+
+Review of the OTA sizing
+------------------------
+
+The OTA sizing fixed the bias scheme the bias cell must build (the tail 0.25 V above an
+M5 replica's gate-source voltage, cascode sources in the middle of their room), put the
+input pair's body at VDD and each PMOS cascode in a well of its own, chose M5's width for
+the most room, and drew the NMOS load 8 um wide per device. The plan with that change was
+reviewed once by a reviewer who got only the requirements and the changed plan. It built
+the sized first OTA in ngspice with ideal bias loops and continuous-time common-mode
+stand-ins, reproduced the sizing's headroom (M1 +13 mV and M2 +9 mV at fs, 125 C), DC gain
+(67.8 dB to 73.1 dB) and margins (at least 100.9 deg integrating and 104.9 deg holding, one
+crossing each), and found no fault in the output range, M0 and M6 headroom, the M2 gate
+clamp, VCMI's range, settling to 0.1 % (0.94 us to 1.60 us), the common-mode loops (89 deg
+to 98 deg) or the OTA noise (3.7 uVrms to 3.9 uVrms). It reported four faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - While holding, the loop gain above gm3/Cc levels off near -8 dB and the
+       non-dominant pair peaks at -0.4 dB to -2.5 dB (gain margin 1.3 dB at sf, 27 C).
+       80 fF more at the M3 sources gives a second unity crossing at 35.6 deg, under the
+       45 deg of int1_hold_phase_margin. Our pole-zero model puts the same peak about
+       2 dB lower than ngspice does, so it overstates the gain margin.
+     - medium
+     - Not built yet. The reviewer damped it with about 50 fF from each first-stage
+       output to ground (a single crossing and 5.6 dB to 7.8 dB of gain margin in its
+       worst case); a series resistor in Cc made it worse. That fix, a limit on the
+       peak in ota_loop and the model's missing parasitics wait for the integrator and
+       its bench, where the real hold load (switch, Cs2 and parasitics) exists.
+     - tests/test_ota_spice.py compares the model's open-loop peak with ngspice
+       (misses by 2.1 dB, ``douse:ota:model-peak``). Planned: ota_loop in both phases
+       (``douse:ota:hold-peaking``).
+   * - E2
+     - M1 and M2 share 0.25 V and keep about 0.125 V each at 125 C, over the kit model's
+       saturation voltage plus 50 mV but under 4kT/q plus 50 mV. In phase 2 the summing
+       node sits 13 mV to 21 mV under VCMI, and the DC gain falls 1.1 dB to 1.4 dB per
+       10 mV of that (60 dB at about 62 mV).
+     - medium
+     - No fix at the OTA yet. A pair drop that rises to 0.30 V at 125 C would put VCMI
+       over 0.7 V at fs, 125 C, and a wider M5 would take the NMOS side's 13.8 mV at
+       sf, 125 C. The headroom check keeps the specification's rule (saturation voltage
+       plus 50 mV).
+     - ``douse:ota:weak-saturation``. Planned: ota_ac at 125 C on the extracted OTA
+       (``dsm2:spec:ota1_dc_gain``).
+   * - E3
+     - Reference branches at 1:1 for the tail, M7 and the M5 replica add 5.7 uA, so the
+       block would draw 23 uA to 26 uA against the plan's 19 uA (still under 30 uA).
+     - low
+     - The bias cell scales its references, about 1:4, to stay within the budget's
+       2.70 uA line.
+     - ``douse:cell:dsm2_bias``, then the supply row (``dsm2:spec:supply_current``).
+   * - E4
+     - With Cc divided by four ngspice gives 74.3 deg to 86.9 deg integrating, where the
+       model predicts 90.2 deg at the worst point.
+     - low
+     - The fault is expected to pass either way and stands as a miss when added. The
+       model's margins are to be compared with ota_loop before the fault is written.
+     - ``douse:fault:cc-quarter``. Planned: ota_loop at Cc and Cc/4.

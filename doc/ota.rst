@@ -239,21 +239,39 @@ in the plain one, so the pair is higher where gm3 exceeds gm2, and M7 makes it s
      - 17.93
 
 Over the 15 points the least margin is 101.9 deg integrating and 105.3 deg holding, with
-one unity crossing each and at least 11.0 dB of gain margin while holding, and the closed-loop pole at 125 C is 0.66 MHz to 0.68 MHz against
-the 0.63 MHz the allocation asked for. The margin exceeds 90 deg because the zero at
-gm3/Cc (3.3 MHz at tt, 27 C) lies close above the unity-gain frequency (1.05 MHz at beta =
-0.77), and the loop gain above it levels off near beta gm1/gm3, below one. The pair
-then peaks the loop gain at -4.2 dB to -5.1 dB between 24 MHz and 38 MHz while holding at
-the nine tt, ss and fs points (-4.3 dB near 32 MHz at tt, 27 C, ``build/ota/bode.png``), so about 4 dB more peaking from
-extraction would make a second unity crossing, and the benches must look for one. The common-mode
-sign test of finding R1 on the same model gives a DC loop transmission of -26.5 for the
-output loop on M6 and -2110 for the first-stage loop on M4, both restoring, and +92500
-for the output sense on M4, which latches.
+one unity crossing each and at least 11.0 dB of gain margin while holding, and the
+closed-loop pole at 125 C is 0.66 MHz to 0.68 MHz against the 0.63 MHz the allocation
+asked for. The margin exceeds 90 deg because the zero at gm3/Cc (3.3 MHz at tt, 27 C)
+lies close above the unity-gain frequency (1.05 MHz at beta = 0.77), and the loop gain
+above it levels off near beta gm1/gm3, below one. The pair then peaks the loop gain at
+-4.2 dB to -5.1 dB between 24 MHz and 38 MHz while holding at the nine tt, ss and fs
+points (-4.3 dB near 32 MHz at tt, 27 C, ``build/ota/bode.png``), so about 4 dB more
+peaking from extraction would make a second unity crossing, and the benches must look
+for one. The common-mode sign test of finding R1 on the same model gives a DC loop
+transmission of -26.5 for the output loop on M6 and -2110 for the first-stage loop on
+M4, both restoring, and +92500 for the output sense on M4, which latches.
 
-With Cc divided by four the model still gives 90.2 deg at the worst point, because the
+The model's closed loop from the OTA's input to the summing node has 3.9 MHz to 4.3 MHz
+of noise bandwidth at 125 C, against the 1.92 MHz the noise allocation booked, because the
+loop gain stays flat near beta gm1/gm3 from the zero up to the pair instead of up to four
+times the unity-gain frequency. That would add about 1e-10 V2 of sampled noise and take
+the predicted SNDR at 125 C from 81.8 dB to about 80.5 dB, still over the sndr row's
+80 dB but under the allocation's 81.5 dB target. It stands as a listed miss
+(``douse:ota:noise-bandwidth``) until the allocation takes the model's bandwidth or the
+sizing lowers the pair.
+
+With Cc divided by four the model still gives 90.2 deg integrating and 97.5 deg holding at
+the worst points, because the
 margin depends on gm1/gm3 much more than on Cc. The planted fault of Cc/4 is therefore
 expected to pass int1_phase_margin when the integrator carries it. The design is not
 weakened to make it fail, and the fault will stand as a listed miss if the bench agrees.
+
+The review of the sizing (``doc/design_review.rst``, E1 to E4) built the same OTA in
+ngspice and found the model's margins too kind while holding. Its open-loop gain peaks
+2 dB higher than the model's (``tests/test_ota_spice.py`` holds the two within 1 dB and
+misses, ``douse:ota:model-peak``), the hold-phase gain margin there is 1.3 dB to 5.4 dB
+rather than 11 dB, and with Cc/4 it gives 74.3 deg to 86.9 deg. The damping of that peak
+is left to the integrator and its ota_loop bench (``douse:ota:hold-peaking``).
 
 Proof against ngspice
 ---------------------

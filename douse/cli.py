@@ -73,9 +73,10 @@ def ota(spec, out, jobs=None, tables=None):
     results, seconds = build(spec, out, tables)
     for name, result in results.items():
         least = {phase: result.least(phase).phases[phase] for phase in ("integrate", "hold")}
-        quarter = min(point.quarter.smallest for point in result.points)
+        quarter = {phase: min(point.quarter[phase].smallest for point in result.points) for phase in ("integrate", "hold")}
         print(f"{result.sizing.choices.cell}: least phase margin {least['integrate'].smallest:.1f} deg integrating, "
-              f"{least['hold'].smallest:.1f} deg holding, {quarter:.1f} deg integrating with Cc/4")
+              f"{least['hold'].smallest:.1f} deg holding; with Cc/4 {quarter['integrate']:.1f} deg integrating, "
+              f"{quarter['hold']:.1f} deg holding")
     print(f"wrote the OTA sizing in {out} in {seconds:.0f} s")
 
 

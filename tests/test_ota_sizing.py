@@ -379,3 +379,47 @@ def test_record_output_range_follows_m5_m6_and_the_swing_check_reads_it(sized, s
         reach = swing.output_range(spec, point.corner, point.temp)
         assert (reach.low, reach.high) == (row["out_low"], row["out_high"])
         assert reach.differential == pytest.approx(2 * min(high - reach.vcm, reach.vcm - low), abs=2e-4)
+
+
+# Noise bandwidth of the closed loop, which sets the sampled white noise (second review of the OTA)
+
+def test_noise_bandwidth_of_one_closed_loop_pole_is_pi_over_2_times_it():
+    gain, pole_hz = 1e4, 100.0
+    found = build.noise_bandwidth(lambda frequencies: gain / (1 + 1j * frequencies / pole_hz))
+    assert found == pytest.approx(math.pi / 2 * pole_hz * (1 + gain), rel=5e-3)
+
+
+def test_noise_bandwidth_agrees_with_the_budget_formula():
+    from douse.budget.integrator import noise_bandwidth
+
+    beta, unity, zero = 0.77, 2 * math.pi * 1.17e6, 2 * math.pi * 3.0e6
+    upper = 4 * unity
+
+    def loop(frequencies):
+        s = 2j * math.pi * frequencies
+        return beta * unity * (1 + s / zero) / (s * (1 + s / upper))
+
+    pole = beta * unity / (1 + beta * unity / zero)
+    assert build.noise_bandwidth(loop) == pytest.approx(noise_bandwidth(pole, zero, upper, beta, unity), rel=0.01)
+
+
+@pytest.mark.parametrize("loop, words", [
+    (lambda frequencies: 1e4 / (1 + 1j * frequencies / 100.0) * math.nan, "finite"),
+    (lambda frequencies: 1e4 + 0 * frequencies, "not fallen off"),
+    (lambda frequencies: [1.0, 2.0], "finite"),
+])
+def test_loop_without_a_noise_bandwidth_fails(loop, words):
+    with pytest.raises(OtaError, match=words):
+        build.noise_bandwidth(loop)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss douse:ota:noise-bandwidth: the sized first OTA's closed loop has "
+                                       "3.9 MHz to 4.3 MHz of noise bandwidth at 125 C against the 1.92 MHz booked")
+def test_noise_bandwidth_at_125_c_is_within_the_allocation():
+    spec = specification.load(SPEC)
+    booked = spec.table["allocation"]["ota1"]["noise_bandwidth_mhz"]
+    found = {(row["corner"], row["temp"]): row["noise_bandwidth_mhz"] for row in spec.table["sizing"]["ota1"]["points"]
+             if row["temp"] == 125}
+    print(f"booked {booked} MHz; the model at 125 C: {found}")
+    assert len(found) == 5
+    assert max(found.values()) <= booked

@@ -169,6 +169,50 @@ def test_fitted_pair_agrees_with_the_record(record, simulated, form):
     assert proof.within(predicted, found, proof.PAIR_TOLERANCE)
 
 
+# The pair's peak in the open-loop gain, which sets the hold phase's margin (second review of the OTA, E1)
+
+# Above the zero at gm3/Cc (3.3 MHz at tt, 27 C), where the loop gain levels off and the pair peaks
+PEAK_FROM_HZ = 5e6
+PEAK_DB = 1.0
+
+
+@pytest.mark.spice
+@pytest.mark.xfail(strict=True, reason="listed miss douse:ota:model-peak: the pole-zero model puts the open-loop "
+                                       "peak about 2 dB under ngspice's")
+def test_open_loop_peak_agrees_with_the_model(record, simulated):
+    found_db, found_hz = proof.peak(*simulated("fit modified").response, PEAK_FROM_HZ)
+    predicted_db, predicted_hz = record.predicted["open_peak_db"], record.predicted["open_peak_mhz"] * 1e6
+    print(f"open-loop peak with the integrating load: model {predicted_db:.2f} dB at {predicted_hz / 1e6:.1f} MHz, "
+          f"ngspice {found_db:.2f} dB at {found_hz / 1e6:.1f} MHz")
+    assert abs(found_db - predicted_db) <= PEAK_DB
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_peak_is_the_larger_of_two_in_either_order(order):
+    frequencies = np.array([1e6, 1e7, 2e7, 3e7, 4e7])
+    heights = {1: 0.5, 2: 0.8}
+    gains = np.array([10.0, heights[order[0]], 0.1, heights[order[1]], 0.05])
+    found_db, found_hz = proof.peak(frequencies, gains, 5e6)
+    assert found_db == pytest.approx(20 * math.log10(0.8))
+    assert found_hz == (1e7 if order[0] == 2 else 3e7)
+
+
+def test_peak_below_the_lower_edge_is_not_taken():
+    assert proof.peak(np.array([1e6, 1e7, 2e7, 4e7]), np.array([10.0, 0.3, 0.5, 0.1]), 5e6)[1] == 2e7
+
+
+@pytest.mark.parametrize("frequencies, gains", [
+    ([1e6, 1e7, 2e7, 4e7], [1.0, 0.3, 0.5, 0.9]),
+    ([1e6, 2e6, 3e6], [1.0, 0.5, 0.2]),
+    ([1e6, 1e7, 2e7, 4e7], [1.0, math.nan, 0.5, 0.1]),
+    ([1e6, 2e7, 1e7, 4e7], [1.0, 0.3, 0.5, 0.1]),
+    ([1e6, 1e7, 2e7], [1.0, 0.3, 0.5, 0.1]),
+], ids=["still rising", "too short", "nan", "falling frequency", "unequal lengths"])
+def test_response_without_a_peak_fails(frequencies, gains):
+    with pytest.raises(OtaError):
+        proof.peak(np.array(frequencies), np.array(gains), 5e6)
+
+
 # Record
 
 def test_record_is_read(spec, record):

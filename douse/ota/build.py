@@ -40,6 +40,7 @@ class Point:
     quarter: object
     gain_db: float
     plain_gain_db: float
+    noise_bandwidth: float
 
 
 @dataclass(frozen=True)
@@ -93,9 +94,10 @@ def design_ota(tables, spec, name, folder):
         quarter = smallsignal.half(operating, outer, sizing.cc.value * FAULT_SHARE)
         results.append(Point(operating, half, polezero.phases(half, "modified", integrate, hold),
                              polezero.phases(half, "plain", integrate, hold),
-                             polezero.phases(quarter, "modified", integrate, hold)["integrate"],
+                             polezero.phases(quarter, "modified", integrate, hold),
                              _gain_db(half, "modified", targets.load_integrate),
-                             _gain_db(half, "plain", targets.load_integrate)))
+                             _gain_db(half, "plain", targets.load_integrate),
+                             noise_bandwidth(lambda grid: polezero.loop_gain(half, "modified", *integrate, grid))))
     result = Result(sizing, results, outer, polezero.common_mode_loops(results[0].half))
 
     misses = []
@@ -134,9 +136,11 @@ def predicted(result):
     point = result.at(*PROOF_POINT)
     operating, phase = point.operating, point.phases["integrate"]
     devices = operating.devices
+    load = result.sizing.targets.load_integrate
+    peak_db, peak_hz = open_peak(point.half, load)
     found = {"gm1_us": devices["M1"].gm * 1e6, "gm3_us": devices["M3"].gm * 1e6, "gm5_us": devices["M5"].gm * 1e6,
-             "open_unity_mhz": open_unity(point.half, result.sizing.targets.load_integrate) / 1e6,
-             "dc_gain_db": point.gain_db}
+             "open_unity_mhz": open_unity(point.half, load) / 1e6, "open_peak_db": peak_db,
+             "open_peak_mhz": peak_hz / 1e6, "dc_gain_db": point.gain_db}
     found.update({f"{node}_v": operating.nodes[node] for node in operating.nodes})
     return found
 
@@ -155,6 +159,28 @@ def open_unity(half, load):
                   grid[index], grid[index + 1], xtol=1.0)
 
 
+def noise_bandwidth(loop):
+    """One-sided noise bandwidth (Hz) of the closed loop T / (1 + T) from the OTA's input to the summing node,
+    T a callable of frequency in Hz, over 1 Hz to 30 GHz, normalised to its value at 1 Hz."""
+    grid = np.logspace(0, 10.5, 21001)
+    values = np.asarray(loop(grid))
+    if values.shape != grid.shape or not np.all(np.isfinite(values)):
+        raise OtaError("a loop gain for the noise bandwidth must be finite at every frequency")
+    closed = np.abs(values / (1 + values)) ** 2
+    if closed[-1] > 1e-6 * closed[0]:
+        raise OtaError("the closed loop has not fallen off by 30 GHz, so its noise bandwidth is not found")
+    return float(np.trapezoid(closed, grid) / closed[0])
+
+
+def open_peak(half, load):
+    """(dB, Hz) of the open OTA's largest gain above its zero at gm3/Cc, where the non-dominant pair peaks."""
+    zero = (half.gm3 + half.gmb3) / (2 * math.pi * half.cc)
+    grid = np.logspace(math.log10(zero), 9, 2001)
+    gain = np.abs(polezero.loop_gain(half, "modified", 1.0, load, grid))
+    index = int(np.argmax(gain))
+    return 20 * math.log10(gain[index]), float(grid[index])
+
+
 def record_text(results, spec):
     lines = [GENERATED, "# Both OTAs as sized from the [allocation] record and the [ota] choices. The netlist writer "
              "reads the devices,", "# the behavioural model's swing check the output range of each point."]
@@ -162,7 +188,7 @@ def record_text(results, spec):
         sizing = result.sizing
         lines += ["", f"[sizing.{name}]", f"cell = {_format(sizing.choices.cell)}",
                   f"plain_cell = {_format(sizing.choices.plain_cell)}",
-                  f"cc = {_inline({'count': sizing.cc.count, 'side_um': sizing.cc.side, 'pf': sizing.cc.value * 1e12})}",
+                  "cc = " + _inline({"count": sizing.cc.count, "side_um": sizing.cc.side, "pf": sizing.cc.value * 1e12}),
                   "", f"[sizing.{name}.devices]"]
         for role, device in sizing.devices.items():
             lines.append(f"{role} = " + _inline({"device": device.device, "w": device.w, "l": device.l,
@@ -179,7 +205,10 @@ def record_text(results, spec):
                    "out_low": operating.output[0], "out_high": operating.output[1], "least_margin_mv": margin * 1e3,
                    "least_device": role, "dc_gain_db": point.gain_db,
                    "pm_integrate_deg": point.phases["integrate"].smallest,
-                   "pm_hold_deg": point.phases["hold"].smallest, "pm_quarter_cc_deg": point.quarter.smallest,
+                   "pm_hold_deg": point.phases["hold"].smallest,
+                   "pm_quarter_cc_deg": point.quarter["integrate"].smallest,
+                   "pm_hold_quarter_cc_deg": point.quarter["hold"].smallest,
+                   "noise_bandwidth_mhz": point.noise_bandwidth / 1e6,
                    "pair_mhz": point.phases["integrate"].pair.natural_hz / 1e6,
                    "plain_pair_mhz": point.plain["integrate"].pair.natural_hz / 1e6}
             lines += ["", f"[[sizing.{name}.points]]"] + [f"{key} = {_format(value)}" for key, value in row.items()]
@@ -204,8 +233,8 @@ def report(results, seconds):
                          f"| {device.current * 1e6:.3f} | {device.body} |")
         lines += ["", f"Cc: {sizing.cc.count} squares of {sizing.cc.side:g} um, {sizing.cc.value * 1e12:.3f} pF.", "",
                   "| point | VCMI V | window V | output V | least margin | DC gain dB | PM int | PM hold | GM hold dB "
-                  "| PM int Cc/4 | pair MHz | plain pair MHz |",
-                  "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+                  "| PM int Cc/4 | PM hold Cc/4 | NBW MHz | pair MHz | plain pair MHz |",
+                  "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
         for point in result.points:
             operating = point.operating
             role, margin = operating.worst
@@ -214,7 +243,8 @@ def report(results, seconds):
                 f"{operating.window[1]:.3f} | {operating.output[0]:.3f} to {operating.output[1]:.3f} | {role} "
                 f"{margin * 1e3:.1f} mV | {point.gain_db:.1f} | {point.phases['integrate'].smallest:.1f} | "
                 f"{point.phases['hold'].smallest:.1f} | {_margin_db(point.phases['hold'].gain_margin)} | "
-                f"{point.quarter.smallest:.1f} | "
+                f"{point.quarter['integrate'].smallest:.1f} | {point.quarter['hold'].smallest:.1f} | "
+                f"{point.noise_bandwidth / 1e6:.2f} | "
                 f"{point.phases['integrate'].pair.natural_hz / 1e6:.2f} | "
                 f"{point.plain['integrate'].pair.natural_hz / 1e6:.2f} |")
         loops = ", ".join(f"{loop} {value:.3g}" for loop, value in result.common_mode.items())

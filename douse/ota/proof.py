@@ -172,6 +172,7 @@ class Fitted:
     spread: float
     pair: polezero.Pair
     nodes: dict = None
+    response: tuple = None
 
 
 # Record
@@ -227,9 +228,10 @@ def load(spec, name="ota1"):
     predicted = _table(sizing, "predicted")
     if predicted is None:
         raise OtaError(f"{where} has no predicted table")
-    keys = ["gm1_us", "gm3_us", "gm5_us", "open_unity_mhz", "dc_gain_db", "vcmi_v", "out_v", "vbp0_v", "vbp2_v",
-            "vbn3_v", "cmfb1_v", "cmfb2_v"] + (["vbp7_v"] if "M7" in devices else [])
+    keys = ["gm1_us", "gm3_us", "gm5_us", "open_unity_mhz", "open_peak_mhz", "dc_gain_db", "vcmi_v", "out_v",
+            "vbp0_v", "vbp2_v", "vbn3_v", "cmfb1_v", "cmfb2_v"] + (["vbp7_v"] if "M7" in devices else [])
     figures = {key: _number(f"{where} predicted", predicted, key) for key in keys}
+    figures["open_peak_db"] = _number(f"{where} predicted", predicted, "open_peak_db", positive=False)
 
     rows = [row for row in sizing.get("points", []) if isinstance(row, dict) and row.get("corner") == PROOF_POINT[0]
             and isinstance(row.get("temp"), numbers.Real) and math.isclose(row["temp"], PROOF_POINT[1])]
@@ -405,8 +407,26 @@ def pole_zero(record, cell, netlist, folder, loop, kit=None):
 def fitted(record, cell, netlist, folder, loop, kit=None):
     """Poles and pair of cell from fits of its open-loop response, at the loop bench's common-mode gate voltages."""
     nodes = _held(response_deck(record, cell, loop.cmfb), record, netlist, folder, loop, kit)
-    result = fit_pair(*response_table(_log(folder)))
-    return Fitted(result.fits, result.spread, result.pair, nodes)
+    response = response_table(_log(folder))
+    result = fit_pair(*response)
+    return Fitted(result.fits, result.spread, result.pair, nodes, response)
+
+
+def peak(frequencies, gains, above):
+    """(dB, Hz) of the largest |gain| at or above the frequency above, the first on a tie."""
+    frequencies, gains = np.asarray(frequencies), np.asarray(gains)
+    if frequencies.ndim != 1 or frequencies.shape != gains.shape or not len(frequencies) \
+            or not np.all(np.isfinite(frequencies)) or not np.all(np.isfinite(gains)) \
+            or not np.all(np.diff(frequencies) > 0):
+        raise OtaError("a response is rising frequencies with a finite gain at each")
+    inside = frequencies >= above
+    if inside.sum() < 2 or frequencies[-1] < 2 * above:
+        raise OtaError(f"the response does not reach far enough above {above:g} Hz to find its peak")
+    magnitude = np.abs(gains[inside])
+    index = int(np.argmax(magnitude))
+    if index == len(magnitude) - 1:
+        raise OtaError("the response still rises at the top of its sweep, so its peak is not found")
+    return 20 * math.log10(magnitude[index]), float(frequencies[inside][index])
 
 
 # Post-processing
@@ -564,8 +584,8 @@ def aaa(frequencies, values, tolerance, terms=FIT_TERMS):
 
     We fit s H(s) rather than H(s). Above the dominant pole its magnitude stays near the gain-bandwidth product
     instead of falling with frequency, so one sup-norm tolerance holds the non-dominant poles about as firmly as DC,
-    and the extra zero at s = 0 moves no pole. The sweep is mirrored to negative frequencies, because the response of a real circuit is
-    conjugate-symmetric and a fit of one half alone places poles without partners.
+    and the extra zero at s = 0 moves no pole. The sweep is mirrored to negative frequencies, because the response
+    of a real circuit is conjugate-symmetric and a fit of one half alone places poles without partners.
     """
     frequencies, values = _sweep(frequencies, values)
     if not (isinstance(tolerance, numbers.Real) and 0 < tolerance < 1):
