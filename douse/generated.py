@@ -4,6 +4,19 @@ from dataclasses import dataclass
 from pathlib import Path
 
 
+def value_text(value):
+    """A value as a generated record writes it: five significant figures, lists inline."""
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(value_text(item) for item in value) + "]"
+    return f"{float(value):.5g}" if "e" not in f"{float(value):.5g}" else f"{float(value):.4e}"
+
+
 @dataclass(frozen=True)
 class Block:
     begin: str

@@ -13,7 +13,7 @@ from scipy.optimize import minimize_scalar
 
 from douse.budget import allocate, integrator, loads, loops, record, thesis, transfer
 from douse.budget.allocate import BudgetError
-from douse.generated import Block
+from douse.generated import Block, value_text
 from douse.gmid.table import TableError, load
 from douse.model import plan as model_plan
 from douse.model.integrator import BOLTZMANN, ModelError
@@ -620,18 +620,6 @@ def _ota(design, length):
     }
 
 
-def _format(value):
-    if isinstance(value, str):
-        return f'"{value}"'
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, int):
-        return str(value)
-    if isinstance(value, (list, tuple)):
-        return "[" + ", ".join(_format(item) for item in value) + "]"
-    return f"{float(value):.5g}" if "e" not in f"{float(value):.5g}" else f"{float(value):.4e}"
-
-
 def record_text(result):
     """The [allocation] record, between the generated markers."""
     choice, setup = result["choice"], result["setup"]
@@ -642,26 +630,26 @@ def record_text(result):
     lines_out = [GENERATED,
                  "# The noise allocation's chosen point at 125 C, which the OTA sizing reads.",
                  "[allocation]",
-                 f"loop = {_format(choice.label)}",
-                 f"g = {_format(choice.g)}",
-                 f"cg_side_um = {_format(choice.cg_side)}",
-                 f"cg_ff = {_format(choice.cg * 1e15)}",
-                 f"temp_c = {_format(setup.temp)}",
-                 f"tones_hz = {_format([float(value) for value in choice.per_tone.tone_hz])}",
-                 f"predicted_sndr_db = {_format([float(value) for value in choice.per_tone.sndr_db])}",
+                 f"loop = {value_text(choice.label)}",
+                 f"g = {value_text(choice.g)}",
+                 f"cg_side_um = {value_text(choice.cg_side)}",
+                 f"cg_ff = {value_text(choice.cg * 1e15)}",
+                 f"temp_c = {value_text(setup.temp)}",
+                 f"tones_hz = {value_text([float(value) for value in choice.per_tone.tone_hz])}",
+                 f"predicted_sndr_db = {value_text([float(value) for value in choice.per_tone.sndr_db])}",
                  "",
                  "[allocation.capacitors]",
-                 f"unit_side_um = {_format(record.number('[budget]', setup.budget, 'unit_side_um'))}",
-                 f"unit_ff = {_format(setup.unit * 1e15)}"]
+                 f"unit_side_um = {value_text(record.number('[budget]', setup.budget, 'unit_side_um'))}",
+                 f"unit_ff = {value_text(setup.unit * 1e15)}"]
     lines_out += [f"{name} = {count}" for name, count in choice.units.items()]
     for heading, values in (("ota1", first), ("ota2", second)):
-        lines_out += ["", f"[allocation.{heading}]"] + [f"{key} = {_format(value)}" for key, value in values.items()]
-    lines_out += ["", "[allocation.noise_v2]"] + [f"{key} = {_format(value)}" for key, value in choice.noise.items()]
+        lines_out += ["", f"[allocation.{heading}]"] + [f"{key} = {value_text(value)}" for key, value in values.items()]
+    lines_out += ["", "[allocation.noise_v2]"] + [f"{key} = {value_text(value)}" for key, value in choice.noise.items()]
     lines_out += ["", "[allocation.current_ua]"]
-    lines_out += [f"{key} = {_format(value * 1e6)}" for key, value in choice.current.items()]
-    lines_out += [f"total = {_format(total * 1e6)}",
-                  f"limit = {_format(result['rows']['supply_current'][1])}",
-                  f"stretch = {_format(result['rows']['supply_current_stretch'][1])}",
+    lines_out += [f"{key} = {value_text(value * 1e6)}" for key, value in choice.current.items()]
+    lines_out += [f"total = {value_text(total * 1e6)}",
+                  f"limit = {value_text(result['rows']['supply_current'][1])}",
+                  f"stretch = {value_text(result['rows']['supply_current_stretch'][1])}",
                   END]
     return "\n".join(lines_out) + "\n"
 

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from douse import spec as specification
-from douse.generated import Block
+from douse.generated import Block, value_text
 from douse.gmid.table import TableError, load
 from douse.ota import design, extrinsic, headroom, polezero, smallsignal
 from douse.ota.errors import OtaError
@@ -39,7 +39,6 @@ class Point:
     plain: dict
     quarter: object
     gain_db: float
-    plain_gain_db: float
     noise_bandwidth: float
 
 
@@ -47,7 +46,6 @@ class Point:
 class Result:
     sizing: object
     points: list
-    extrinsic: dict
     common_mode: dict
 
     def at(self, corner, temp):
@@ -56,9 +54,9 @@ class Result:
                 return point
         raise OtaError(f"{self.sizing.name} has no point at {corner}, {temp:g} C")
 
-    def least(self, phase, plain=False):
+    def least(self, phase):
         """The point with the smallest margin in one phase."""
-        return min(self.points, key=lambda point: (point.plain if plain else point.phases)[phase].smallest)
+        return min(self.points, key=lambda point: point.phases[phase].smallest)
 
 
 def vcm(spec):
@@ -96,9 +94,8 @@ def design_ota(tables, spec, name, folder):
                              polezero.phases(half, "plain", integrate, hold),
                              polezero.phases(quarter, "modified", integrate, hold),
                              _gain_db(half, "modified", targets.load_integrate),
-                             _gain_db(half, "plain", targets.load_integrate),
                              noise_bandwidth(lambda grid: polezero.loop_gain(half, "modified", *integrate, grid))))
-    result = Result(sizing, results, outer, polezero.common_mode_loops(results[0].half))
+    result = Result(sizing, results, polezero.common_mode_loops(results[0].half))
 
     misses = []
     for point in results:
@@ -116,15 +113,9 @@ def design_ota(tables, spec, name, folder):
 # Sizing record
 
 def _format(value):
-    if isinstance(value, str):
-        return f'"{value}"'
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, int):
-        return str(value)
-    if not math.isfinite(value):
+    if isinstance(value, float) and not math.isfinite(value):
         raise OtaError(f"the sizing record cannot hold {value!r}")
-    return f"{value:.5g}" if "e" not in f"{value:.5g}" else f"{value:.4e}"
+    return value_text(value)
 
 
 def _inline(values):
@@ -181,7 +172,7 @@ def open_peak(half, load):
     return 20 * math.log10(gain[index]), float(grid[index])
 
 
-def record_text(results, spec):
+def record_text(results):
     lines = [GENERATED, "# Both OTAs as sized from the [allocation] record and the [ota] choices. The netlist writer "
              "reads the devices,", "# the behavioural model's swing check the output range of each point."]
     for name, result in results.items():
@@ -311,7 +302,7 @@ def build(spec, out, tables_folder):
     except TableError as error:
         raise OtaError(str(error)) from None
     results = {name: design_ota(tables, spec, name, out) for name in NAMES}
-    (out / "sizing.toml").write_text(record_text(results, spec))
+    (out / "sizing.toml").write_text(record_text(results))
     plot(results, out)
     seconds = time.monotonic() - started
     (out / "ota.md").write_text(report(results, seconds))

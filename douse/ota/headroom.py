@@ -15,9 +15,6 @@ from douse.gmid.table import TableError
 from douse.ota.errors import OtaError
 from douse.ota.sizing import points
 
-SMALL_SIGNAL = ("gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd")
-
-
 class HeadroomError(OtaError):
     pass
 
@@ -62,6 +59,10 @@ class Operating:
         """The device with the least margin: (role, margin in V)."""
         role = min(self.devices, key=lambda name: self.devices[name].margin)
         return role, self.devices[role].margin
+
+
+def fast_hot(rules, corner, temp):
+    return any(corner == hot and math.isclose(temp, hot_temp) for hot, hot_temp in rules.fast_hot)
 
 
 def bias(tables, device, corner, temp, vds, vsb, margin):
@@ -136,8 +137,8 @@ def operating(tables, sizing, rules, corner, temp, vdd, vcm):
     # Room for VCMI with x placed at its best, and the output range
     low = o1 + m2.vdsat + m1.vdsat + 2 * margin - m1.vgs
     high = vdd - m0.vdsat - margin - m1.vgs
-    fast_hot = any(corner == hot and math.isclose(temp, hot_temp) for hot, hot_temp in rules.fast_hot)
-    if fast_hot:
+    hot = fast_hot(rules, corner, temp)
+    if hot:
         high = min(high, rules.vcmi_max)
     output = (m5.vdsat + margin, vdd - m6.vdsat - margin)
 
@@ -145,7 +146,7 @@ def operating(tables, sizing, rules, corner, temp, vdd, vcm):
     misses = [f"{role} at {label}: {one.vds:.3f} V across it against {one.vdsat + margin:.3f} V needed "
               f"(saturation {one.vdsat:.3f} V plus {margin:g} V), {-one.margin * 1e3:.1f} mV short"
               for role, one in devices.items() if one.margin < 0]
-    if fast_hot and vcmi > rules.vcmi_max:
+    if hot and vcmi > rules.vcmi_max:
         misses.append(f"VCMI at {label} is {vcmi:.3f} V, {(vcmi - rules.vcmi_max) * 1e3:.1f} mV over the "
                       f"{rules.vcmi_max:g} V that the off VCMI switch allows")
     if vcmi < 0:
@@ -170,7 +171,7 @@ def slack(point, rules):
     """Least room at one point, V: each device's margin, and VCMI's distance from ground and, at a fast hot point,
     from vcmi_max."""
     values = [one.margin for one in point.devices.values()] + [point.nodes["vcmi"]]
-    if any(point.corner == hot and math.isclose(point.temp, hot_temp) for hot, hot_temp in rules.fast_hot):
+    if fast_hot(rules, point.corner, point.temp):
         values.append(rules.vcmi_max - point.nodes["vcmi"])
     return min(values)
 

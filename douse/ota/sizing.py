@@ -14,7 +14,6 @@ from douse.ota.errors import OtaError
 VDS = 0.3
 # Most fingers a device may take before a gm target counts as out of reach
 MAX_FINGERS = 400
-ROLES = ("M0", "M1", "M2", "M3", "M4", "M5", "M6", "M7")
 
 
 @dataclass(frozen=True)
@@ -34,10 +33,6 @@ class Device:
     @property
     def width(self):
         return self.w * self.nf
-
-    @property
-    def finger_current(self):
-        return self.current / self.nf
 
     @property
     def equivalent_current(self):
