@@ -24,15 +24,19 @@ First review
        inversion, so the loop gain is about +A1 A2 and the outputs latch to a rail.
      - high
      - The output loop drives the M6 gates (one inversion). The first stage has its
-       own loop on M4, holding the M3 drains at the gate-source voltage of an M5
-       replica. Bench-only replicas keep the same connection and sign.
+       own loop, holding the M3 drains at the gate-source voltage of an M5 replica, on
+       M7 since the review of the common-mode feedback (on M4 in the plan). Bench-only
+       replicas keep the same connection and sign.
      - The sign test of the sympy model (tests/test_ota_polezero.py) finds the output
-       loop on M6 and the first-stage loop on M4 restoring and the output sense on M4
-       latching, for two parameter sets, and ``make ota`` refuses a sizing whose loops
-       do not restore. The ngspice proof holds both loops with bench-only replicas of
-       the same sign (tests/test_ota_spice.py). Planned: common-mode probe in ota_loop
-       (row int1_cm_phase_margin) and a power-up transient at all 15 points
-       (``douse:cell:dsm2_ota1``).
+       loop on M6 and the first-stage loops on M7 and on M4 restoring and the output
+       sense on M4 latching, for two parameter sets, and ``make ota`` refuses a sizing
+       whose loops on M6 and M7 do not restore. The bench ota_startup runs the
+       switched-capacitor loops of ``dsm2_ota1`` from a power-up at all 15 points on the
+       schematic (rows ota1_startup_out and ota1_startup_o1): both common modes lie
+       within 16.6 mV of their targets after 20 periods and settle within 20 mV in at
+       most 9.5 periods (``signoff run signoff/dsm2.toml --only spec``). Planned:
+       common-mode probe in ota_loop (row int1_cm_phase_margin) and the same rows after
+       extraction (``douse:cell:dsm2_ota1``).
    * - R2
      - The ideal loop gives 85.2 dB at -6 dBFS, not 90 dB, and the OTA white noise
        sampled at the end of phase 2 was left out, so the budget reaches 79.5 dB to
@@ -110,9 +114,13 @@ First review
        still passes stays listed as a miss.
      - The pole-zero model finds every unity crossing in both phases and reports the
        smallest margin (tests/test_ota_polezero.py holds two crossings in both orders).
-       With Cc/4 it predicts 90.2 deg at the worst point of the sized first OTA
-       (``make ota``), so the fault is expected to pass and will stand as a miss.
-       Planned: ota_loop, pz_compare and the Cc/4 fault (``douse:fault:cc-quarter``).
+       With Cc/4 and the common-mode feedback's load it predicts 53.1 deg integrating at
+       the worst point of the sized first OTA (``make ota``). ota_ac takes the least
+       margin over every unity crossing of the open OTA at all 15 points (97.9 deg at
+       the least). pz_compare is built and runs at all 15 points, but ngspice's ``.pz``
+       gives up at every one (``douse:proof:pz-compare``), and the fit of the cores' AC
+       response stands in at tt, 27 C (tests/test_ota_spice.py). Planned: ota_loop and
+       the Cc/4 fault (``douse:fault:cc-quarter``).
    * - R9
      - About 225 bench runs at 20 s each do not fit the 60 minutes of CI on two cores.
      - medium
@@ -370,3 +378,77 @@ to 98 deg) or the OTA noise (3.7 uVrms to 3.9 uVrms). It reported four faults.
      - The fault is expected to pass either way and stands as a miss when added. The
        model's margins are to be compared with ota_loop before the fault is written.
      - ``douse:fault:cc-quarter``. Planned: ota_loop at Cc and Cc/4.
+
+
+Review of the common-mode feedback
+----------------------------------
+
+The switched-capacitor common-mode feedback moved the first-stage loop from M4 to M7,
+because a switched-capacitor loop cannot slew the 20 pF of M4's gates at power-up, and
+gave M4 a fixed bias from its replica. The benches were to reach their operating point
+with continuous-time copies of the loops. The plan with that change was reviewed once by a
+reviewer who got only the requirements and the changed plan. It rebuilt the OTA in ngspice
+with transmission-gate loops and replicas, found that both loops restore and start up
+within about 15 mV at eight points, that M7 has the range to hold the first stage at ss,
+-40 C, that the integration-phase margin is 96 deg to 106 deg, and that the loops add no
+differential noise of note (3.66 uVrms to 4.13 uVrms in its model). It reported four
+faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A continuous-time copy of gain 100 that drives a control port while the sense
+       capacitors stay in place closes a common-mode loop above unity through those
+       capacitors (25.5 dB to 37.7 dB for the first stage, flat at -180 deg above
+       100 MHz), and a transient of it drives the M7 gates to -20 V.
+     - high
+     - The copies have a gain of 1, the relation a settled switched-capacitor loop
+       holds, and the benches judge differential figures only. The common-mode margin
+       is left to ota_loop on the clocked loops.
+     - ota_ac and ota_noise at the 15 points (``benches/ota_ac.sp`` says why the gain
+       is 1). Planned: int1_cm_phase_margin in ota_loop.
+   * - F2
+     - The switched-capacitor loops have a DC gain of 1, so a 1 % error in the M4 or
+       tail current moves the first-stage common mode by 4.2 mV to 5.7 mV and the
+       output's by 6.6 mV to 9.4 mV, while a gain-100 copy shows 0.1 mV. Over 40
+       mismatch samples at tt, 27 C the output common mode lay from -15.9 mV to
+       +37.9 mV and M5's current from 1.76 uA to 3.55 uA.
+     - medium
+     - With gain-1 copies the benches sit where the real loops settle: at tt, 27 C the
+       start-up transient ends within 1.7 mV of them. The mismatch spread is not
+       mended. The bias cell must derive the M6 and M7 refresh biases from a replica of
+       the whole half circuit.
+     - tests/test_benches_ota.py, test_start_up_lands_on_the_continuous_time_operating_point,
+       and ota_ac's o1_cm_mv and out_cm_mv at the 15 points (at most 12.2 mV and
+       12.0 mV). The mismatch case is listed (``douse:ota:cm-mismatch``), with the bias
+       cell's rule (``douse:cell:dsm2_bias``).
+   * - F3
+     - The first OTA draws 9.54 uA against the plan's 8 uA, and five 1:1 replicas for
+       the loops draw 10.48 uA against 4 uA for the bias generator, so the block nears
+       the 30 uA row, and quarter-size replicas pass about 16 % sigma of M5's current
+       through the gain-1 loops.
+     - medium
+     - Not mended here. The bias cell must scale its replicas and carry their mismatch
+       in the sizing.
+     - ``douse:cell:dsm2_bias``, then supply_current (``dsm2:spec:supply_current``).
+   * - F4
+     - A hold-phase bench with the clocks in phase 2 puts the integration phase's
+       142 fF on each first-stage output and shows 10.7 dB of gain margin, where the
+       real phase 1 (9 fF) gives about 2 dB at tt, 27 C and 0.7 dB to 3.9 dB at four
+       more points. About 100 fF to 130 fF fixed on each first-stage output raised it
+       to 10 dB to 12 dB.
+     - medium
+     - ota_loop must hold the switches in the phase of the row it measures and judge
+       margins by every crossing. The first-stage sense capacitors went from 9 fF to
+       35 fF (the refresh capacitors from 133 fF to 296 fF for the start-up), so the
+       hold phase keeps 35 fF. The model, which overstates the hold-phase gain margin
+       (E1), gives 11.8 dB.
+     - ``douse:ota:hold-peaking``. Planned: ota_loop in both phases.
+

@@ -7,7 +7,9 @@ is a telescopic stage with a PMOS input pair (M1) under a PMOS tail (M0), PMOS c
 first-stage output, so M3 carries more current than M1. The second stage is an NMOS
 common source (M5) with a PMOS source (M6). Each Cc runs from an output to the source of
 M3 on its side (modified cascode compensation), so M3 passes the compensation current as
-a current buffer. ``dsm2_ota1`` serves the first integrator and ``dsm2_ota2`` the second.
+a current buffer. Two switched-capacitor loops set the common modes, one for the
+first-stage outputs and one for the outputs. ``dsm2_ota1`` (amplifier core and both
+loops) serves the first integrator and ``dsm2_ota2`` the second.
 
 ``make ota`` sizes both (``python -m douse ota specs/dsm2.toml --tables build/gmid --out
 build/ota``, about 40 s). It writes ``build/ota/ota.md`` with the sizes and every point,
@@ -17,7 +19,7 @@ the loop gains in ``build/ota/bode.png`` and the input common-mode window in
 deliberate change. The netlist writer and the behavioural model's swing check read it.
 Every figure below comes from that run.
 
-.. list-table:: Ports of the amplifier core
+.. list-table:: Ports of dsm2_ota1, in order
    :header-rows: 1
 
    * - Port
@@ -29,13 +31,27 @@ Every figure below comes from that run.
    * - O1P, O1N
      - first-stage outputs, sensed by the first-stage common-mode loop
    * - CMFB1
-     - gates of M4, driven by the first-stage common-mode loop
+     - gates of M7, driven by the first-stage common-mode loop
    * - CMFB2
      - gates of M6, driven by the output common-mode loop
-   * - VBP0, VBP2, VBN3, VBP7
-     - gates of M0, M2, M3 and M7, from the bias cell
+   * - VCM
+     - target of the output loop
+   * - VO1
+     - target of the first-stage loop, the gate-source voltage of an M5 replica
+   * - VBP0, VBP2, VBN3, VBN4
+     - gates of M0, M2, M3 and M4, from the bias cell
+   * - VBP6, VBP7
+     - refresh biases of the output and first-stage loops, the gates of M6 and M7
+       replicas at their currents
+   * - P1, P1B, P2, P2B
+     - clock phases and their complements; phase 2 is the integration phase
    * - VDD, VSS
      - 1.2 V (1.14 V to 1.26 V), 0 V
+
+The netlist ``netlists/dsm2_ota1.spice`` holds the amplifier ``dsm2_ota1_core`` (the
+first 12 ports and the supplies), the transmission gate ``dsm2_ota1_tg``, the two loops
+``dsm2_ota1_cm1`` and ``dsm2_ota1_cm2`` and the cell. The plain-cascode twin
+``dsm2_ota1_plain`` carries the same loops under its own names.
 
 Sizing
 ------
@@ -185,6 +201,62 @@ output range of each point goes into the sizing record, and the behavioural mode
 check reads it at ss, 125 C (0.139 V to 0.943 V, 0.686 V differential), where the states
 at -6 dBFS fit.
 
+Common-mode feedback
+--------------------
+
+Each loop has two sense capacitors from its outputs to its control node and two refresh
+capacitors. In phase 1 each refresh capacitor is charged between the loop's target and its
+bias, and in phase 2, the integration phase, it is put across a sense capacitor. A settled
+loop therefore holds its control node at the bias plus the common-mode error of the nodes
+it senses, which is a DC gain of exactly 1. The amplifier's own common-mode gain then
+drives the error down to what the bias replicas leave. A high common mode raises the
+control node and lowers the current of a PMOS source, so each loop has one inversion and
+restores (finding R1). Switches are transmission gates of nfet_01v8_lvt 1/0.35 um and
+pfet_01v8_lvt 2/0.35 um, and every capacitor is a square of cap_mim_m3_1.
+
+The output loop drives M6. The first-stage loop drives M7, where the plan first had M4.
+M4 is the noise budget's stack of sixteen 20/4 um devices a side, about 20 pF of gate
+capacitance, and a switched-capacitor loop moves that node only by its refresh packets
+while the first-stage outputs sit at a rail after power-up. In a scratch transient at tt,
+27 C with 9 fF sense and 11 fF refresh capacitors the M4 gates moved 0.24 V in 40 periods
+of the 0.65 V they needed. The M7 gates carry 0.72 pF, and M4 takes a fixed bias (VBN4)
+from its replica. The change was reviewed (``doc/design_review.rst``, F1 to F4).
+
+``make ota`` reads the capacitor sides and switch sizes from ``[ota.ota1.feedback]`` and
+writes what they give into ``[sizing.ota1.feedback]``:
+
+.. list-table:: dsm2_ota1 common-mode feedback (one side)
+   :header-rows: 1
+
+   * - Loop
+     - Sense
+     - Refresh
+     - Control gates
+     - Load in phase 2
+     - Load in phase 1
+   * - first stage (M7)
+     - 4 um, 34.6 fF
+     - 12 um, 295.9 fF
+     - 721.9 fF
+     - 330.5 fF on O1P, O1N
+     - 34.6 fF
+   * - output (M6)
+     - 7 um, 102.6 fF
+     - 10 um, 206.6 fF
+     - 55.0 fF
+     - 309.2 fF on OUTP, OUTN
+     - 102.6 fF
+
+The refresh capacitors are large against the sense capacitors so that they slew the
+control nodes quickly at power-up. With 8 um sense and 6 um refresh capacitors on the
+first stage the outputs were still 52 mV off VCM after 20 periods at fs, 125 C, and
+with 4 um and 12 um the worst is 16.6 mV (ota_startup below). The sizing refuses a switch
+that cannot settle its refresh capacitor to 0.1 % within a phase at ss, -40 C, 1.14 V,
+where its resistance is highest over the levels it passes (466.8 kOhm, 954 ns against the
+1913 ns of a phase less 40 ns of non-overlap). The pole-zero model below carries both
+loads in their phases: the phase-2 loads while integrating and the sense capacitors alone
+while holding.
+
 Pole-zero model
 ---------------
 
@@ -198,7 +270,8 @@ capacitances of the drawn devices come from one ngspice operating point of all d
 tt, 27 C and are used at every point (``douse.ota.extrinsic``). The loop gain in each
 phase is beta A(s) with the budget's feedback factor and load: 0.770 and 2.56 pF while
 integrating, 0.955 and 1.13 pF while holding (the second integrator's sampling
-capacitors).
+capacitors), each with the common-mode feedback's load of that phase added at the
+outputs and the first-stage outputs.
 
 The model gives the zero at -(gm3 + gmb3)/Cc, and with the parasitics gone it reduces to
 the closed-loop pole beta wu / (1 + beta gm1/gm3) of finding R5, which
@@ -218,53 +291,52 @@ in the plain one, so the pair is higher where gm3 exceeds gm2, and M7 makes it s
      - Pair, plain (MHz)
    * - tt, 27 C
      - 69.0
-     - 103.2
-     - 107.0
-     - 92.3
-     - 23.14
-     - 16.06
+     - 98.4
+     - 106.6
+     - 54.3
+     - 8.33
+     - 5.48
    * - ss, 125 C
      - 65.2
-     - 103.5
-     - 107.5
-     - 91.4
-     - 17.95
-     - 13.01
+     - 98.5
+     - 107.1
+     - 53.8
+     - 6.65
+     - 4.54
    * - fs, -40 C
      - 70.2
-     - 101.9
-     - 105.3
-     - 92.0
-     - 27.34
-     - 17.93
+     - 97.5
+     - 104.9
+     - 55.9
+     - 9.77
+     - 6.09
 
-Over the 15 points the least margin is 101.9 deg integrating and 105.3 deg holding, with
-one unity crossing each and at least 11.0 dB of gain margin while holding, and the
-closed-loop pole at 125 C is 0.66 MHz to 0.68 MHz against the 0.63 MHz the allocation
-asked for. The margin exceeds 90 deg because the zero at gm3/Cc (3.3 MHz at tt, 27 C)
+Over the 15 points the least margin is 97.5 deg integrating and 104.9 deg holding, with
+one unity crossing each and at least 11.8 dB of gain margin while holding, and the
+closed-loop pole at 125 C is 0.69 MHz to 0.72 MHz against the 0.63 MHz the allocation
+asked for. The margin exceeds 90 deg because the zero at gm3/Cc (3.8 MHz at tt, 27 C)
 lies close above the unity-gain frequency (1.05 MHz at beta = 0.77), and the loop gain
-above it levels off near beta gm1/gm3, below one. The pair then peaks the loop gain at
--4.2 dB to -5.1 dB between 24 MHz and 38 MHz while holding at the nine tt, ss and fs
-points (-4.3 dB near 32 MHz at tt, 27 C, ``build/ota/bode.png``), so about 4 dB more
-peaking from extraction would make a second unity crossing, and the benches must look
-for one. The common-mode sign test of finding R1 on the same model gives a DC loop
-transmission of -26.5 for the output loop on M6 and -2110 for the first-stage loop on
-M4, both restoring, and +92500 for the output sense on M4, which latches.
+above it levels off near beta gm1/gm3, below one. The feedback's 331 fF on each
+first-stage output while integrating lowers the pair from the core's 23.1 MHz to 8.3 MHz
+at tt, 27 C. While holding, the pair peaks the loop gain at -4.1 dB near 24 MHz at tt,
+27 C (``build/ota/bode.png``), so about 4 dB more peaking from extraction would make a
+second unity crossing, and the benches must look for one. The common-mode sign test of
+finding R1 on the same model gives a DC loop transmission of -26.5 for the output loop on
+M6 and -586 for the first-stage loop on M7, both restoring (-2110 on M4 would restore
+too), and +92500 for the output sense on M4, which latches.
 
-The model's closed loop from the OTA's input to the summing node has 3.9 MHz to 4.3 MHz
+The model's closed loop from the OTA's input to the summing node has 2.01 MHz to 2.04 MHz
 of noise bandwidth at 125 C, against the 1.92 MHz the noise allocation booked, because the
-loop gain stays flat near beta gm1/gm3 from the zero up to the pair instead of up to four
-times the unity-gain frequency. That would add about 1e-10 V2 of sampled noise and take
-the predicted SNDR at 125 C from 81.8 dB to about 80.5 dB, still over the sndr row's
-80 dB but under the allocation's 81.5 dB target. It stands as a listed miss
-(``douse:ota:noise-bandwidth``) until the allocation takes the model's bandwidth or the
-sizing lowers the pair.
+loop gain stays flat near beta gm1/gm3 from the zero up to the pair. Without the
+feedback's load on the first-stage outputs it was 3.9 MHz to 4.3 MHz. The sampled OTA
+noise is then 4.5 % to 6.4 % above its booking, which stands as a listed miss
+(``douse:ota:noise-bandwidth``) until the allocation takes the model's bandwidth.
 
-With Cc divided by four the model still gives 90.2 deg integrating and 97.5 deg holding at
-the worst points, because the
-margin depends on gm1/gm3 much more than on Cc. The planted fault of Cc/4 is therefore
-expected to pass int1_phase_margin when the integrator carries it. The design is not
-weakened to make it fail, and the fault will stand as a listed miss if the bench agrees.
+With Cc divided by four the model gives 53.1 deg integrating at the worst point, under the
+55 deg of int1_phase_margin, because the feedback's integration-phase load on the
+first-stage outputs lowers the pair. Without that load it gave 90.2 deg. The load was
+chosen for the common-mode start-up, not for the fault, and the fault itself waits for
+the first integrator (``douse:fault:cc-quarter``).
 
 The review of the sizing (``doc/design_review.rst``, E1 to E4) built the same OTA in
 ngspice and found the model's margins too kind while holding. Its open-loop gain peaks
@@ -276,15 +348,16 @@ is left to the integrator and its ota_loop bench (``douse:ota:hold-peaking``).
 Proof against ngspice
 ---------------------
 
-``tests/test_ota_spice.py`` runs the generated ``dsm2_ota1`` at tt, 27 C, 1.2 V with the
-sizing's bias voltages on its bias ports and VCMI on both inputs. Its common-mode gates are
-held by bench-only continuous-time loops of the same connection and sign as the feedback
-cells will have (gain 100, output loop on M6, first-stage loop on M4 against the gate of a
-bench-only M5 replica), because the switched-capacitor cells do not exist yet. The loops
-settle within 0.04 mV of their targets. Every figure agrees with the sizing record within
-the 15 % the proof allows (``pytest -s tests/test_ota_spice.py`` prints them):
+``tests/test_ota_spice.py`` runs the generated amplifier core ``dsm2_ota1_core`` at tt,
+27 C, 1.2 V with the sizing's bias voltages on its bias ports (M4's gate among them) and
+VCMI on both inputs, and the allocation's 2.56 pF on each output. Its control gates are
+held by bench-only continuous-time loops of the cell's connections and signs (gain 100,
+output loop on M6, first-stage loop on M7 against the gate of a bench-only M5 replica).
+The core runs without the feedback cells because the proof compares the record's
+predictions for the amplifier alone. Every figure agrees with the sizing record within the
+15 % the proof allows (``pytest -s tests/test_ota_spice.py`` prints them):
 
-.. list-table:: dsm2_ota1 at tt, 27 C
+.. list-table:: dsm2_ota1_core at tt, 27 C
    :header-rows: 1
 
    * - Figure
@@ -293,38 +366,40 @@ the 15 % the proof allows (``pytest -s tests/test_ota_spice.py`` prints them):
      - Ratio
    * - gm of M1, M3, M5 (uS)
      - 19.24, 43.39, 62.18
-     - 19.22, 42.06, 63.27
-     - 0.999, 0.970, 1.018
+     - 19.22, 40.79, 63.38
+     - 0.999, 0.940, 1.019
    * - currents of M0, M1 and M2 (uA)
      - 1.878, 0.939, 0.939
      - 1.878, 0.939, 0.939
      - 1.000
    * - currents of M3 and M4, M5 and M6, M7 (uA)
      - 1.741, 3.030, 0.802
-     - 1.684, 3.091, 0.745
-     - 0.968, 1.020, 0.929
+     - 1.630, 3.097, 0.691
+     - 0.937, 1.022, 0.862
    * - unity-gain frequency with 2.56 pF (MHz)
      - 1.399
-     - 1.414
-     - 1.011
+     - 1.421
+     - 1.015
    * - DC gain (dB, not judged)
      - 69.0
      - 69.3
      - 
 
-M7's current is 7 % low. Its gate voltage comes from the stack read as one device at four
-times the current, a reading that is 7.5 mV off a direct ngspice run for the M4 stack
-(tests/test_ota_sizing.py), and M3 and M4 carry what M1 and M7 give them.
+M4's gate now sits at the record's VBN4, read from the stack as one device at sixteen
+times the length, a reading that is 7.5 mV off a direct ngspice run of the stack
+(tests/test_ota_sizing.py), so M4 carries 6 % less than the record and the loop on M7
+takes M7's current down by 14 % to match.
 
 The same bench, with the common-mode gates held at the voltages the loops settled at,
-also runs ``.pz`` on ``dsm2_ota1`` and on its plain twin ``dsm2_ota1_plain``. ngspice gives
-up on both ("pole-zero iteration limit reached") with about 326 unknowns, most of them the
-body nodes of the kit's devices and the inner nodes of the M4 stacks. Those three cases
-stay in the tests as a listed miss (``douse:proof:ota-pz``). In their place the pair is
-taken from a rational fit (AAA) of the differential AC response of the same netlists, from
-1 Hz to 1 GHz, and two fits on interleaved halves of the sweep must agree within 2 %.
+also runs ``.pz`` on both cores. ngspice gives up on both ("pole-zero iteration limit
+reached"). Those three cases stay in the tests as a listed miss (``douse:proof:ota-pz``).
+In their place the pair is taken from a rational fit (AAA) of the differential AC response
+of the same netlists, from 1 Hz to 1 GHz, and two fits on interleaved halves of the sweep
+must agree within 2 %. The first fit's tolerance is 1e-5 of the magnitude. At 3e-5 it
+split the real pole near 28 MHz into two poles off the axis with no conjugate partners
+once M4 took a fixed gate, and the fit failed.
 
-.. list-table:: Non-dominant pole pair at tt, 27 C with 2.56 pF
+.. list-table:: Non-dominant pole pair of the cores at tt, 27 C with 2.56 pF
    :header-rows: 1
 
    * - Compensation
@@ -333,12 +408,139 @@ taken from a rational fit (AAA) of the differential AC response of the same netl
      - Ratio
    * - modified cascode
      - 23.14
-     - 26.19 (damping 0.16)
-     - 1.13
+     - 25.85
+     - 1.12
    * - plain cascode
      - 16.06
-     - 15.79 (damping 0.42)
-     - 0.98
+     - 15.82
+     - 0.99
 
-The modified cascode's pair lies 1.66 times higher than the plain one's, against 1.44
+The modified cascode's pair lies 1.63 times higher than the plain one's, against 1.44
 times in the model.
+
+Benches
+-------
+
+Four benches run the cell ``dsm2_ota1`` with its feedback at each of the 15 corner and
+temperature points, called by signoff as the project's own commands
+(``.venv/bin/python -m douse.benches BENCH``). The runner finds the point's row in the
+sizing record and writes its deck from ``benches/BENCH.sp`` with the point's values in
+front. Until the bias cell exists, the current-setting gates (VBP0, VBN4, VBP6, VBP7 and
+VO1) come from bench-only diode-connected replicas of M0, M4, M6, M7 and M5 fed by ideal
+sources at the record's currents, and VBP2, VBN3 and VCMI come from the record's row.
+
+The control nodes have no DC path, so ota_ac, ota_noise and pz_compare set their operating
+point with bench-only continuous-time copies of both loops, with the clocks held in phase
+2. Each copy drives its control port from the loop's bias plus the sensed common-mode
+error, a gain of 1, because that is the relation a settled switched-capacitor loop holds.
+A larger gain would hide the error the replicas leave, and through the sense capacitors it
+closes a common-mode loop of its own above unity (review F1). ota_startup runs the real
+loops from power-up. At tt, 27 C the start-up transient ends, after 60 periods, within
+1.7 mV of the continuous-time copies on O1P, O1N, OUTP and OUTN
+(``tests/test_benches_ota.py``, test_start_up_lands_on_the_continuous_time_operating_point).
+
+.. list-table:: The benches
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - Figures
+   * - ota_ac
+     - the open OTA with the integration-phase load, AC from 0.1 Hz to 1 GHz
+     - dc_gain_db, ugf_mhz, pm_deg (least over every unity crossing), o1_cm_mv, out_cm_mv
+   * - ota_noise
+     - .noise in the integration phase (Cs1 and Ci1 around the OTA), referred to the OTA's
+       own input by a noise-free source in series with it
+     - vn_uv (10 Hz to 1 kHz), white_nv_rthz (least density from 10 kHz to 1 MHz),
+       flicker_corner_hz (density squared twice the floor)
+   * - pz_compare
+     - .pz of dsm2_ota1 and of dsm2_ota1_plain, control gates held where ota_ac's
+       loops settle
+     - pair_mhz, plain_pair_mhz, pair_ratio, modified_higher
+   * - ota_startup
+     - 1 us supply ramp from all nodes at 0 V, 20 clock periods at 256 kHz
+     - out_cm_error_mv and o1_cm_error_mv at the ends of both phases of the 20th period,
+       the largest over that period (out_cm_peak_mv, o1_cm_peak_mv, not judged) and
+       settle_periods
+
+Rows ota1_dc_gain (locked) and the project's own ota1_pz_higher, ota1_startup_out and
+ota1_startup_o1 hold these figures, with the stretch row ota1_noise_stretch. The layout of
+``dsm2_ota1`` does not exist yet, so every row is held on the schematic and stays in
+``signoff/pending``.
+
+.. list-table:: dsm2_ota1 on the schematic (``signoff run signoff/dsm2.toml --only spec -v``)
+   :header-rows: 1
+
+   * - Point
+     - DC gain (dB)
+     - Unity gain (MHz)
+     - Phase margin (deg)
+     - Noise (uVrms)
+     - Output CM after 20 periods (mV)
+     - O1 CM after 20 periods (mV)
+     - Settled after (periods)
+   * - tt, 27 C
+     - 69.4
+     - 1.39
+     - 99.7
+     - 3.63
+     - 5.0
+     - 1.5
+     - 7.0
+   * - ss, -40 C, 1.14 V
+     - 70.5
+     - 1.22
+     - 101
+     - 3.62
+     - 8.8
+     - 7.9
+     - 6.0
+   * - ss, 125 C, 1.14 V
+     - 65.3
+     - 1.05
+     - 101
+     - 4.07
+     - 4.3
+     - 0.7
+     - 7.0
+   * - ff, 125 C, 1.26 V
+     - 64.9
+     - 1.44
+     - 102
+     - 3.96
+     - 16.6
+     - 11.1
+     - 9.5
+   * - fs, 125 C
+     - 64.8
+     - 1.22
+     - 103
+     - 3.99
+     - 14.0
+     - 11.5
+     - 9.0
+
+Over the 15 points the DC gain lies from 64.8 dB (fs, 125 C) to 70.7 dB, against the
+60 dB of ota1_dc_gain, the phase margin of the open OTA from 97.9 deg to 103 deg, and
+the noise from 3.53 uVrms to 4.07 uVrms, against the 10 uVrms of the stretch row. Both
+common modes settle within 20 mV in at most 9.5 periods (ff, 125 C). The first-stage
+outputs spike by up to 30 mV for about 100 ns after a switch edge, where the refresh
+capacitors share their charge, which ota_startup prints and does not judge. After a
+signoff run, ``python -m douse.benches.plots`` draws every point's start-up in
+``build/ota/startup.png`` and every point's noise density in ``build/ota/noise.png``.
+
+pz_compare fails at every point, because ngspice's ``.pz`` gives up on the cell as it
+gives up on the cores (``douse:proof:pz-compare``). The bench fails the run rather than
+print a pair. The fit of the cores' AC response above stands in at tt, 27 C.
+
+The noise bench was compared at tt, 27 C with two other figures (``pytest -s
+tests/test_ota_noise.py``). The hand sum of ``douse.ota.noise`` adds the white and
+flicker densities of M1, M4 and M7 from the tables, referred to the input through gm1
+and taken over both halves, and gives 3.63 uVrms against the bench's 3.63 uVrms. Its
+parts differ more than its total: it puts 2.4e-12 V2 of white noise on M4 where ngspice
+gives 1.2e-12 V2, because the stack read as one long device has twice the white noise of
+the sixteen devices. The budget booked 4.02 uVrms at the OTA input at 125 C (its white
+density over the band plus its flicker share, which the record keeps referred to the
+integrator's input), and the bench gives 4.01 uVrms at tt, 125 C and 4.07 uVrms at ss,
+125 C. At tt, 27 C the white floor is 48.5 nV/sqrt(Hz) and the flicker corner 1.1 kHz,
+which the sndr bench will take as its noise sources.

@@ -17,7 +17,7 @@ REALISTIC = dict(
     gm3=25 * MICRO, gmb3=5 * MICRO, gds3=0.25 * MICRO, gds4=0.067 * MICRO, gds7=0.05 * MICRO,
     gm5=32 * MICRO, gds5=0.32 * MICRO, gds6=0.3 * MICRO,
     c1=60 * FEMTO, co1=40 * FEMTO, cy=50 * FEMTO, cgd5=3 * FEMTO, cout=30 * FEMTO, cc=1.9 * PICO,
-    gm4=20 * MICRO, gm6=25 * MICRO, gds0=0.2 * MICRO,
+    gm4=20 * MICRO, gm6=25 * MICRO, gds0=0.2 * MICRO, gm7=8 * MICRO,
 )
 LOAD = 2.2 * PICO
 INTEGRATE = (0.77, 2.2 * PICO)
@@ -440,7 +440,8 @@ def test_pair_refuses_garbled_poles():
 
 OTHER = dict(REALISTIC, gm1=40 * MICRO, gds1=1 * MICRO, gm2=60 * MICRO, gmb2=9 * MICRO, gds2=2 * MICRO,
              gm3=45 * MICRO, gmb3=10 * MICRO, gds3=1.5 * MICRO, gds4=0.4 * MICRO, gds7=3 * MICRO, gm5=200 * MICRO,
-             gds5=4 * MICRO, gds6=6 * MICRO, gm4=70 * MICRO, gm6=150 * MICRO, gds0=5 * MICRO)
+             gds5=4 * MICRO, gds6=6 * MICRO, gm4=70 * MICRO, gm6=150 * MICRO, gds0=5 * MICRO,
+             gm7=30 * MICRO)
 
 
 @pytest.mark.parametrize("values, k, a", [(REALISTIC, 1.0, 1.0), (OTHER, 0.4, 12.0)])
@@ -448,6 +449,7 @@ def test_common_mode_signs(values, k, a):
     found = pz.common_mode_loops(pz.Half(**values), k=k, a=a)
     assert list(found) == list(pz.LOOPS)
     assert found["output on M6"] < 0 and pz.restores(found["output on M6"])
+    assert found["first stage on M7"] < 0 and pz.restores(found["first stage on M7"])
     assert found["first stage on M4"] < 0 and pz.restores(found["first stage on M4"])
     assert found["output on M4"] > 0 and not pz.restores(found["output on M4"])
 

@@ -347,7 +347,7 @@ def test_m4_stack_reads_as_one_device_at_sixteen_times_the_current(tables, sized
     # against a source of the M4 current, which acts as a diode connection with the drain moved to y.
     drawn = [line for line in instances(written["dsm2_ota1"]) if line.startswith("XM4a_")]
     assert len(drawn) == 16
-    nodes = {"ya": "d", "CMFB1": "g", "VSS": "0"}
+    nodes = {"ya": "d", "VBN4": "g", "VSS": "0"}
     cards = []
     for line in drawn:
         fields = line.split()

@@ -223,8 +223,10 @@ def test_record_is_read(spec, record):
     for role, entry in sizing["devices"].items():
         assert record.devices[role].current == pytest.approx(entry["current_ua"] * 1e-6, rel=1e-12)
         assert record.devices[role].series == entry["series"]
-    row = next(row for row in sizing["points"] if row["corner"] == "tt" and row["temp"] == 27)
-    assert (record.pair_hz, record.plain_pair_hz) == pytest.approx((row["pair_mhz"] * 1e6, row["plain_pair_mhz"] * 1e6))
+    # The proof runs the amplifier alone, so its pairs are the predicted ones without the feedback's load
+    predicted = sizing["predicted"]
+    assert (record.pair_hz, record.plain_pair_hz) == pytest.approx((predicted["pair_mhz"] * 1e6,
+                                                                    predicted["plain_pair_mhz"] * 1e6))
 
 
 def test_instances_are_named_as_the_netlist_writer_names_them(spec, record):
@@ -250,7 +252,7 @@ def test_bench_drives_every_bias_port_and_closes_both_loops_with_gain(record):
     text, probes = proof.bench(record, record.cell, gain=50.0)
     lines = text.split("\n")
     predicted = record.predicted
-    for port in ("VBP0", "VBP2", "VBN3", "VBP7"):
+    for port in ("VBP0", "VBP2", "VBN3", "VBN4"):
         assert f"{port} {port.lower()} 0 {predicted[port.lower() + '_v']:.6g}" in lines
     assert sum(line.startswith(("VINP inp 0 DC", "VINN inn 0 DC")) and f" {predicted['vcmi_v']:.6g} " in line
                for line in lines) == 2

@@ -8,5 +8,5 @@ def header(name, spec):
 
 
 def netlists(spec):
-    built = [comparator.comparator(spec), *ota.cores(spec)]
+    built = [comparator.comparator(spec), *ota.cells(spec)]
     return {cell.name: netlist.spice(cell, header(cell.name, spec)) for cell in built}

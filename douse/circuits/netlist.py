@@ -57,6 +57,15 @@ class Capacitor:
     device: str = "cap_mim_m3_1"
 
 
+@dataclass(frozen=True)
+class Instance:
+    """One of our own subcircuits, placed with its nets in the order of its ports."""
+
+    name: str
+    cell: "Subckt"
+    nets: tuple
+
+
 @dataclass
 class Subckt:
     name: str
@@ -74,6 +83,8 @@ class Subckt:
 
 
 def _terminals(one):
+    if isinstance(one, Instance):
+        return one.nets
     return (one.a, one.b) if isinstance(one, Capacitor) else (one.d, one.g, one.s, one.b)
 
 
@@ -83,6 +94,11 @@ def check(subckt, off_pmos=()):
     if len(set(names)) != len(names):
         raise NetlistError(f"{subckt.name}: device names repeat")
     for one in subckt.devices:
+        if isinstance(one, Instance):
+            if len(one.nets) != len(one.cell.ports):
+                raise NetlistError(f"{subckt.name}/{one.name}: {len(one.nets)} nets for the {len(one.cell.ports)} "
+                                   f"ports of {one.cell.name}")
+            continue
         if isinstance(one, Capacitor):
             if one.device != "cap_mim_m3_1" or not (CAP_SIDE[0] - 1e-9 <= min(one.w, one.l)
                                                      and max(one.w, one.l) <= CAP_SIDE[1] + 1e-9):
@@ -111,9 +127,31 @@ def check(subckt, off_pmos=()):
 
 
 def spice(subckt, header):
+    """subckt as SPICE, after the subcircuits its instances place, each written once."""
     lines = [f"* {line}" for line in header]
+    for inner in _placed(subckt):
+        lines += _cards(inner)
+    lines += _cards(subckt)
+    return "\n".join(lines) + "\n"
+
+
+def _placed(subckt, seen=None):
+    """Subcircuits placed under subckt, deepest first, each once."""
+    seen = [] if seen is None else seen
+    for one in subckt.devices:
+        if isinstance(one, Instance) and one.cell.name not in [known.name for known in seen]:
+            _placed(one.cell, seen)
+            seen.append(one.cell)
+    return seen
+
+
+def _cards(subckt):
+    lines = []
     lines.append(f".subckt {subckt.name} {' '.join(subckt.ports)}")
     for one in subckt.devices:
+        if isinstance(one, Instance):
+            lines.append(f"X{one.name} {' '.join(one.nets)} {one.cell.name}")
+            continue
         if isinstance(one, Capacitor):
             lines.append(f"X{one.name} {one.a} {one.b} sky130_fd_pr__{one.device} W={one.w:g} L={one.l:g}")
             continue
@@ -122,4 +160,4 @@ def spice(subckt, header):
         lines.append(f"X{one.name} {one.d} {one.g} {one.s} {one.b} {model_name(one.device)} L={one.l:g} W={one.total_w:g} nf={one.nf} "
                      f"ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g}")
     lines.append(f".ends {subckt.name}")
-    return "\n".join(lines) + "\n"
+    return lines

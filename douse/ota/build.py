@@ -14,7 +14,7 @@ import numpy as np
 from douse import spec as specification
 from douse.generated import Block, value_text
 from douse.gmid.table import TableError, load
-from douse.ota import design, extrinsic, headroom, polezero, smallsignal
+from douse.ota import design, extrinsic, feedback, headroom, polezero, smallsignal
 from douse.ota.errors import OtaError
 from douse.ota.sizing import candidates, size
 
@@ -33,8 +33,13 @@ replace_record, committed_record, refresh = BLOCK.replace, BLOCK.committed, BLOC
 
 @dataclass(frozen=True)
 class Point:
+    """One corner and temperature. half and hold_half carry the feedback's load on the first-stage outputs in each
+    phase, core_half the amplifier alone as the ngspice proof runs it."""
+
     operating: object
     half: object
+    hold_half: object
+    core_half: object
     phases: dict
     plain: dict
     quarter: object
@@ -47,6 +52,8 @@ class Result:
     sizing: object
     points: list
     common_mode: dict
+    feedback: object
+    settings: dict
 
     def at(self, corner, temp):
         for point in self.points:
@@ -84,18 +91,28 @@ def design_ota(tables, spec, name, folder):
 
     proof = next(point for point in found if (point.corner, point.temp) == PROOF_POINT)
     outer = extrinsic.extrinsic(sizing, proof, Path(folder) / f"{name}_extrinsic")
-    integrate = (targets.beta_integrate, targets.load_integrate)
-    hold = (targets.beta_hold, targets.load_hold)
+    loops = feedback.design(tables, spec, sizing, proof, outer, spec.table["modulator"]["fs_hz"])
+    first, output = loops.loops["first"], loops.loops["output"]
+
+    # The refresh capacitors sit across the sense capacitors in phase 2, the integration phase
+    settings = {"integrate": (targets.beta_integrate, targets.load_integrate + output.sense + output.refresh),
+                "hold": (targets.beta_hold, targets.load_hold + output.sense)}
+    integrate, hold = settings["integrate"], settings["hold"]
     results = []
     for operating in found:
-        half = smallsignal.half(operating, outer, sizing.cc.value)
-        quarter = smallsignal.half(operating, outer, sizing.cc.value * FAULT_SHARE)
-        results.append(Point(operating, half, polezero.phases(half, "modified", integrate, hold),
-                             polezero.phases(half, "plain", integrate, hold),
-                             polezero.phases(quarter, "modified", integrate, hold),
-                             _gain_db(half, "modified", targets.load_integrate),
+        cc = sizing.cc.value
+        halves = {"integrate": smallsignal.half(operating, outer, cc, first.sense + first.refresh),
+                  "hold": smallsignal.half(operating, outer, cc, first.sense)}
+        quarters = {"integrate": smallsignal.half(operating, outer, cc * FAULT_SHARE, first.sense + first.refresh),
+                    "hold": smallsignal.half(operating, outer, cc * FAULT_SHARE, first.sense)}
+        half = halves["integrate"]
+        results.append(Point(operating, half, halves["hold"], smallsignal.half(operating, outer, cc),
+                             polezero.phases(halves, "modified", integrate, hold),
+                             polezero.phases(halves, "plain", integrate, hold),
+                             polezero.phases(quarters, "modified", integrate, hold),
+                             _gain_db(half, "modified", integrate[1]),
                              noise_bandwidth(lambda grid: polezero.loop_gain(half, "modified", *integrate, grid))))
-    result = Result(sizing, results, polezero.common_mode_loops(results[0].half))
+    result = Result(sizing, results, polezero.common_mode_loops(results[0].half), loops, settings)
 
     misses = []
     for point in results:
@@ -105,7 +122,7 @@ def design_ota(tables, spec, name, folder):
                               f"against the {least:g} deg the sizing holds")
     if misses:
         raise OtaError(f"{name} refused: " + "; ".join(misses))
-    if not all(polezero.restores(result.common_mode[loop]) for loop in ("output on M6", "first stage on M4")):
+    if not all(polezero.restores(result.common_mode[loop]) for loop in ("output on M6", "first stage on M7")):
         raise OtaError(f"{name}: a common-mode loop of the chosen connection does not restore")
     return result
 
@@ -122,16 +139,23 @@ def _inline(values):
     return "{" + ", ".join(f"{key} = {_format(value)}" for key, value in values.items()) + "}"
 
 
+def operating_vdd(result):
+    return result.at(*PROOF_POINT).operating.vdd
+
+
 def predicted(result):
-    """Figures at the proof point that the ngspice proof compares."""
+    """Figures at the proof point that the ngspice proof compares: the amplifier alone with the allocation's load."""
     point = result.at(*PROOF_POINT)
-    operating, phase = point.operating, point.phases["integrate"]
+    operating, half = point.operating, point.core_half
     devices = operating.devices
     load = result.sizing.targets.load_integrate
-    peak_db, peak_hz = open_peak(point.half, load)
+    peak_db, peak_hz = open_peak(half, load)
+    pairs = {form: polezero.pair(polezero.poles_zeros(half, form, load).poles).natural_hz / 1e6
+             for form in polezero.FORMS}
     found = {"gm1_us": devices["M1"].gm * 1e6, "gm3_us": devices["M3"].gm * 1e6, "gm5_us": devices["M5"].gm * 1e6,
-             "open_unity_mhz": open_unity(point.half, load) / 1e6, "open_peak_db": peak_db,
-             "open_peak_mhz": peak_hz / 1e6, "dc_gain_db": point.gain_db}
+             "open_unity_mhz": open_unity(half, load) / 1e6, "open_peak_db": peak_db,
+             "open_peak_mhz": peak_hz / 1e6, "dc_gain_db": _gain_db(half, "modified", load),
+             "pair_mhz": pairs["modified"], "plain_pair_mhz": pairs["plain"]}
     found.update({f"{node}_v": operating.nodes[node] for node in operating.nodes})
     return found
 
@@ -185,6 +209,10 @@ def record_text(results):
             lines.append(f"{role} = " + _inline({"device": device.device, "w": device.w, "l": device.l,
                                                  "nf": device.nf, "series": device.series,
                                                  "current_ua": device.current * 1e6, "body": device.body}))
+        lines += ["", "# Common-mode feedback: sides a side in um, what they give, and the refresh switch at its slowest",
+                  f"[sizing.{name}.feedback]"]
+        lines += [f"{loop} = {_inline(values)}" for loop, values in
+                  feedback.record(result.feedback, operating_vdd(result)).items()]
         lines += ["", f"# At {PROOF_POINT[0]}, {PROOF_POINT[1]:g} C from the tables, for the proof against ngspice",
                   f"[sizing.{name}.predicted]"]
         lines += [f"{key} = {_format(value)}" for key, value in predicted(result).items()]
@@ -194,7 +222,9 @@ def record_text(results):
             row = {"corner": operating.corner, "temp": operating.temp, "vdd": operating.vdd,
                    "vcmi": operating.nodes["vcmi"], "vcmi_low": operating.window[0], "vcmi_high": operating.window[1],
                    "out_low": operating.output[0], "out_high": operating.output[1], "least_margin_mv": margin * 1e3,
-                   "least_device": role, "dc_gain_db": point.gain_db,
+                   "least_device": role, "vo1": operating.nodes["o1"], "vbp0": operating.nodes["vbp0"],
+                   "vbp2": operating.nodes["vbp2"], "vbn3": operating.nodes["vbn3"], "vbn4": operating.nodes["vbn4"],
+                   "vbp6": operating.nodes["cmfb2"], "vbp7": operating.nodes["cmfb1"], "dc_gain_db": point.gain_db,
                    "pm_integrate_deg": point.phases["integrate"].smallest,
                    "pm_hold_deg": point.phases["hold"].smallest,
                    "pm_quarter_cc_deg": point.quarter["integrate"].smallest,
@@ -255,14 +285,12 @@ def plot(results, folder):
         if name not in results:
             continue
         result = results[name]
-        targets = result.sizing.targets
         point = result.at(*PROOF_POINT)
-        for label, beta, load, half in (
-                ("integrate", targets.beta_integrate, targets.load_integrate, point.half),
-                ("hold", targets.beta_hold, targets.load_hold, point.half),
-                ("integrate, plain", targets.beta_integrate, targets.load_integrate, None)):
-            form = "plain" if half is None else "modified"
-            loop = polezero.loop_gain(point.half, form, beta, load, frequencies)
+        for label, (beta, load), half, form in (
+                ("integrate", result.settings["integrate"], point.half, "modified"),
+                ("hold", result.settings["hold"], point.hold_half, "modified"),
+                ("integrate, plain", result.settings["integrate"], point.half, "plain")):
+            loop = polezero.loop_gain(half, form, beta, load, frequencies)
             axes[0, column].semilogx(frequencies, 20 * np.log10(np.abs(loop)), label=label)
             axes[1, column].semilogx(frequencies, np.degrees(np.unwrap(np.angle(loop))), label=label)
         axes[0, column].axhline(0, color="grey", linewidth=0.5)

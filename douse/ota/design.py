@@ -17,7 +17,7 @@ TARGETS = {"gm1_us": MICRO, "gm3_us": MICRO, "gm5_us": MICRO, "cc_pf": PICO, "un
            "input_pair_w_um": 1.0, "input_pair_l_um": 1.0}
 GROUPS = ("tail", "input", "cascode_p", "cascode_n", "driver", "source_2")
 BODIES = ("rail", "source")
-OTA_KEYS = ("budget", "cell", "plain_cell") + GROUPS
+OTA_KEYS = ("budget", "cell", "plain_cell", "feedback") + GROUPS
 TOP_KEYS = ("margin", "vcmi_max", "pair_drop", "finger_um", "phase_margin_deg", "fast_hot", "ota1", "ota2")
 
 

@@ -128,11 +128,12 @@ def operating(tables, sizing, rules, corner, temp, vdd, vcm):
     m4 = at("M4", y)
     devices = {"M0": m0, "M1": m1, "M2": m2, "M3": m3, "M4": m4, "M5": m5, "M6": m6}
     nodes = {"tail": tail, "x": x, "o1": o1, "y": y, "out": vcm, "vcmi": vcmi, "vbp0": vdd - m0.vgs,
-             "vbp2": vbp2, "vbn3": y + m3.vgs, "cmfb1": m4.vgs, "cmfb2": vdd - m6.vgs}
+             "vbp2": vbp2, "vbn3": y + m3.vgs, "vbn4": m4.vgs, "cmfb2": vdd - m6.vgs}
     if has_source:
         m7 = at("M7", vdd - o1)
         devices["M7"] = m7
-        nodes["vbp7"] = vdd - m7.vgs
+        # The first-stage loop's control, which the refresh bias VBP7 copies
+        nodes["cmfb1"] = vdd - m7.vgs
 
     # Room for VCMI with x placed at its best, and the output range
     low = o1 + m2.vdsat + m1.vdsat + 2 * margin - m1.vgs
@@ -151,7 +152,7 @@ def operating(tables, sizing, rules, corner, temp, vdd, vcm):
                       f"{rules.vcmi_max:g} V that the off VCMI switch allows")
     if vcmi < 0:
         misses.append(f"VCMI at {label} would sit at {vcmi:.3f} V, below ground")
-    for node in ("vbn3", "cmfb1", "cmfb2", "vbp0", "vbp7"):
+    for node in ("vbn3", "vbn4", "cmfb1", "cmfb2", "vbp0"):
         if node in nodes and not 0 <= nodes[node] <= vdd:
             misses.append(f"the gate {node} at {label} would sit at {nodes[node]:.3f} V, outside the rails")
     return Operating(corner, float(temp), vdd, nodes, devices, (low, high), output, tuple(misses))

@@ -14,14 +14,14 @@ from scipy.optimize import brentq
 from douse.ota.errors import OtaError
 
 FORMS = ("modified", "plain")
-LOOPS = ("output on M6", "first stage on M4", "output on M4")
+LOOPS = ("output on M6", "first stage on M7", "first stage on M4", "output on M4")
 
 # Fields of Half
-POSITIVE = {"gm1", "gm2", "gm3", "gm4", "gm5", "gm6", "cc"}
+POSITIVE = {"gm1", "gm2", "gm3", "gm4", "gm5", "gm6", "gm7", "cc"}
 DIFFERENTIAL = ("gm1", "gds1", "gm2", "gmb2", "gds2", "gm3", "gmb3", "gds3", "gds4", "gds7", "gm5", "gds5", "gds6",
                 "c1", "co1", "cy", "cgd5", "cout", "cc")
 COMMON = ("gm1", "gds1", "gm2", "gmb2", "gds2", "gm3", "gmb3", "gds3", "gds4", "gds7", "gm5", "gds5", "gds6",
-          "gm4", "gm6", "gds0")
+          "gm4", "gm6", "gm7", "gds0")
 
 # Margin grid of phases()
 GRID_DECADES = (0, 10)
@@ -65,6 +65,7 @@ class Half:
     gm4: float
     gm6: float
     gds0: float
+    gm7: float
 
     def __post_init__(self):
         for item in fields(self):
@@ -384,7 +385,8 @@ def closed_loop(half, form, beta, load):
 
 
 def phases(half, form, integrate, hold, per_decade=GRID_PER_DECADE):
-    """Margins of both clock phases, each given as (beta, load), on one grid from 1 Hz to 10 GHz."""
+    """Margins of both clock phases, each given as (beta, load), on one grid from 1 Hz to 10 GHz. half is one Half,
+    or {phase: Half} where the phases load the amplifier differently."""
     if isinstance(per_decade, bool) or not isinstance(per_decade, numbers.Integral) \
             or per_decade < GRID_LEAST_PER_DECADE:
         raise OtaError(f"the grid needs at least {GRID_LEAST_PER_DECADE} points a decade, not {per_decade!r}")
@@ -397,14 +399,15 @@ def phases(half, form, integrate, hold, per_decade=GRID_PER_DECADE):
             beta, load = setting
         except (TypeError, ValueError):
             raise OtaError(f"the {name} phase is (beta, load), not {setting!r}") from None
+        which = half[name] if isinstance(half, dict) else half
         try:
-            result = margins(grid, loop_gain(half, form, beta, load, grid),
-                             exact=lambda frequencies: loop_gain(half, form, beta, load, frequencies))
+            result = margins(grid, loop_gain(which, form, beta, load, grid),
+                             exact=lambda frequencies: loop_gain(which, form, beta, load, frequencies))
         except OtaError as error:
             raise OtaError(f"{name} phase: {error}") from None
         found[name] = Phase(float(beta), float(load), result.smallest, result.crossings, result.gain_margin,
-                            result.crossings[0].hz, closed_loop(half, form, beta, load).dominant,
-                            pair(poles_zeros(half, form, load).poles))
+                            result.crossings[0].hz, closed_loop(which, form, beta, load).dominant,
+                            pair(poles_zeros(which, form, load).poles))
     return found
 
 
@@ -416,7 +419,7 @@ def _common():
     g = {name: sp.Symbol(name, positive=True) for name in COMMON}
     k, a = sp.symbols("k a", positive=True)
     vt, vx, vo1, vy, vout = sp.symbols("vt vx vo1 vy vout")
-    vg4, vg6 = sp.symbols("vg4 vg6")
+    vg4, vg6, vg7 = sp.symbols("vg4 vg6 vg7")
 
     # The inputs sit at their common mode, so M1 sees only its moving source. Its body effect is left out
     # because Half has no gmb1.
@@ -430,7 +433,7 @@ def _common():
     equations = [
         g["gds0"] / 2 * vt + i1,
         -i1 + i2,
-        -i2 + i3 + g["gds7"] * vo1,
+        -i2 + i3 + g["gds7"] * vo1 + g["gm7"] * vg7,
         -i3 + i4 + g["gds4"] * vy,
         g["gm5"] * vo1 + (g["gds5"] + g["gds6"]) * vout - i6,
     ]
@@ -438,13 +441,12 @@ def _common():
     determinant = matrix.det(method="berkowitz")
 
     def solved(control, column):
-        other = vg6 if control is vg4 else vg4
         replaced = matrix.copy()
-        replaced[:, column] = rhs.subs({control: 1, other: 0})
+        replaced[:, column] = rhs.subs({gate: int(gate is control) for gate in (vg4, vg6, vg7)})
         return sp.cancel(replaced.det(method="berkowitz") / determinant)
 
     # Loop broken at the control gate with 1 V injected there
-    transmissions = [k * solved(vg6, 4), a * solved(vg4, 2), k * solved(vg4, 4)]
+    transmissions = [k * solved(vg6, 4), a * solved(vg7, 2), a * solved(vg4, 2), k * solved(vg4, 4)]
     return sp.lambdify([*(g[name] for name in COMMON), k, a], transmissions, "math")
 
 

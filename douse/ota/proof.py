@@ -11,7 +11,7 @@ import numpy as np
 from scipy.interpolate import AAA
 
 from douse.circuits.netlist import Mos
-from douse.circuits.ota import PORTS
+from douse.circuits.ota import CORE_PORTS
 from douse.kit import model_name
 from douse.ota import polezero
 from douse.ota.errors import OtaError
@@ -50,7 +50,7 @@ FIT_PER_DECADE = 100
 
 # AAA fits of that sweep, the even rows at the first tolerance and the odd rows at the second. The second is kept
 # five times above a noise of 1e-6 of the magnitude, because below the noise of its data AAA does not settle.
-FIT_TOLERANCES = (3e-5, 5e-6)
+FIT_TOLERANCES = (1e-5, 5e-6)
 FIT_TERMS = 40
 FIT_LEAST_ROWS = 100
 
@@ -115,7 +115,7 @@ class Record:
 
     @property
     def ports(self):
-        return [port for port in PORTS if port != "VBP7" or "M7" in self.devices]
+        return list(CORE_PORTS)
 
 
 @dataclass(frozen=True)
@@ -211,7 +211,7 @@ def load(spec, name="ota1"):
     entries = _table(sizing, "devices")
     if entries is None:
         raise OtaError(f"{where} has no devices table")
-    if missing := [role for role in ROLES[:7] if role not in entries]:
+    if missing := [role for role in ROLES if role not in entries]:
         raise OtaError(f"{where} devices has no {', '.join(missing)}")
     devices = {}
     for role in ROLES:
@@ -229,7 +229,7 @@ def load(spec, name="ota1"):
     if predicted is None:
         raise OtaError(f"{where} has no predicted table")
     keys = ["gm1_us", "gm3_us", "gm5_us", "open_unity_mhz", "open_peak_mhz", "dc_gain_db", "vcmi_v", "out_v",
-            "vbp0_v", "vbp2_v", "vbn3_v", "cmfb1_v", "cmfb2_v"] + (["vbp7_v"] if "M7" in devices else [])
+            "vbp0_v", "vbp2_v", "vbn3_v", "vbn4_v", "cmfb1_v", "cmfb2_v", "pair_mhz", "plain_pair_mhz"]
     figures = {key: _number(f"{where} predicted", predicted, key) for key in keys}
     figures["open_peak_db"] = _number(f"{where} predicted", predicted, "open_peak_db", positive=False)
 
@@ -246,8 +246,7 @@ def load(spec, name="ota1"):
                   _number(f"{spec.path} [allocation.{name}]", allocation, "load_integrate_pf") * 1e-12,
                   _number(f"{spec.path} [levels]", _table(spec.table, "levels"), "vcm"),
                   _number(f"{where} points", row, "vdd"),
-                  _number(f"{where} points", row, "pair_mhz") * 1e6,
-                  _number(f"{where} points", row, "plain_pair_mhz") * 1e6)
+                  figures["pair_mhz"] * 1e6, figures["plain_pair_mhz"] * 1e6)
 
 
 # Decks
@@ -256,12 +255,12 @@ def _bias(record):
     predicted = record.predicted
     lines = ["VDD vdd 0 {vdd}", "VSS vss 0 0"]
     lines += [f"{port} {port.lower()} 0 {predicted[port.lower() + '_v']:.6g}"
-              for port in ("VBP0", "VBP2", "VBN3", "VBP7") if port in record.ports]
+              for port in ("VBP0", "VBP2", "VBN3", "VBN4")]
     return lines
 
 
 def _core(record, cell):
-    return [f"{INSTANCE} {' '.join(port.lower() for port in record.ports)} {cell}",
+    return [f"{INSTANCE} {' '.join(port.lower() for port in record.ports)} {cell}_core",
             f"CLOADP outp 0 {record.load:.6g}", f"CLOADN outn 0 {record.load:.6g}"]
 
 
@@ -294,11 +293,11 @@ def bench(record, cell, gain=LOOP_GAIN):
              f"VINN inn 0 DC {predicted['vcmi_v']:.6g} AC 0.5 180",
              "", *_core(record, cell),
              "",
-             "* Common-mode loops of this bench only. The feedback cells are not drawn yet, so these ideal loops",
-             "* stand in for them with the same connections and signs: the output loop raises the M6 gates when the",
-             "* outputs sit high, and the first-stage loop raises the M4 gates when O1P and O1N sit above the gate of",
-             f"* an M5 replica. Each is a memoryless gain of {gain:g} V/V with no filter, because an operating point",
-             "* needs none and a differential drive leaves both loops idle.",
+             "* Common-mode loops of this bench only, continuous-time copies of the cell's switched-capacitor loops",
+             "* with the same connections and signs: the output loop raises the M6 gates when the outputs sit high,",
+             "* and the first-stage loop raises the M7 gates when O1P and O1N sit above the gate of an M5 replica.",
+             f"* Each is a memoryless gain of {gain:g} V/V with no filter, because an operating point needs none and a",
+             "* differential drive leaves both loops idle.",
              *_replica(record),
              f"BCMFB1 cmfb1 0 V = {predicted['cmfb1_v']:.6g} + {gain:g} * ((v(o1p) + v(o1n)) / 2 - v(replica))",
              f"BCMFB2 cmfb2 0 V = {predicted['cmfb2_v']:.6g} + {gain:g} * ((v(outp) + v(outn)) / 2 - "

@@ -21,13 +21,15 @@ def node_capacitances(point, extrinsic, cc):
     return c1, co1, cy, cgd5, cout
 
 
-def half(point, extrinsic, cc):
-    """Half at one point for a Cc of cc (F)."""
+def half(point, extrinsic, cc, o1_load=0.0):
+    """Half at one point for a Cc of cc (F), with o1_load (F) more from each first-stage output to ground."""
     device = point.devices
     c1, co1, cy, cgd5, cout = node_capacitances(point, extrinsic, cc)
+    co1 += o1_load
     gds7 = device["M7"].gds if "M7" in device else 0.0
     return Half(gm1=device["M1"].gm, gds1=device["M1"].gds, gm2=device["M2"].gm, gmb2=device["M2"].gmb,
                 gds2=device["M2"].gds, gm3=device["M3"].gm, gmb3=device["M3"].gmb, gds3=device["M3"].gds,
                 gds4=device["M4"].gds, gds7=gds7, gm5=device["M5"].gm, gds5=device["M5"].gds,
                 gds6=device["M6"].gds, c1=c1, co1=co1, cy=cy, cgd5=cgd5, cout=cout, cc=cc,
-                gm4=device["M4"].gm, gm6=device["M6"].gm, gds0=device["M0"].gds)
+                gm4=device["M4"].gm, gm6=device["M6"].gm, gds0=device["M0"].gds,
+                gm7=device["M7"].gm)
