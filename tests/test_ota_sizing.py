@@ -414,7 +414,7 @@ def test_loop_without_a_noise_bandwidth_fails(loop, words):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss douse:ota:noise-bandwidth: the sized first OTA's closed loop has "
-                                       "3.9 MHz to 4.3 MHz of noise bandwidth at 125 C against the 1.92 MHz booked")
+                                       "2.01 MHz to 2.04 MHz of noise bandwidth at 125 C against the 1.92 MHz booked")
 def test_noise_bandwidth_at_125_c_is_within_the_allocation():
     spec = specification.load(SPEC)
     booked = spec.table["allocation"]["ota1"]["noise_bandwidth_mhz"]

@@ -8,6 +8,8 @@ from pathlib import Path
 
 from douse.circuits.netlist import Mos
 from douse.kit import model_name
+from douse.ota.errors import OtaError
+from douse.ota.proof import record_number, record_table, record_whole
 from douse.spice.run import body, header
 
 # Ports of the OTA cell with its common-mode feedback, in order
@@ -128,30 +130,23 @@ def at(process, temp, vdd, netlist, folder, kit=None):
 
 # Records
 
-def _table(table, *keys):
-    for key in keys:
-        table = table.get(key) if isinstance(table, dict) else None
-    return table if isinstance(table, dict) else None
-
-
 def _value(table, key, where, positive=True):
-    value = table.get(key) if isinstance(table, dict) else None
-    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) \
-            or (positive and value <= 0):
-        raise BenchError(f"{where} has no {key} as a {'positive ' if positive else ''}number (found {value!r})")
-    return float(value)
+    try:
+        return record_number(where, table, key, positive)
+    except OtaError as error:
+        raise BenchError(str(error)) from None
 
 
 def _whole(table, key, where):
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-        raise BenchError(f"{where} {key} must be a whole number of at least 1, not {value!r}")
-    return value
+    try:
+        return record_whole(where, table, key)
+    except OtaError as error:
+        raise BenchError(str(error)) from None
 
 
 def row(spec, name, process, temp, vdd):
     """The [[sizing.NAME.points]] row of a process corner, temperature and supply."""
-    sizing = _table(spec.table, "sizing", name)
+    sizing = record_table(spec.table, "sizing", name)
     rows = sizing.get("points") if sizing else None
     if not isinstance(rows, list):
         raise BenchError(f"{spec.path}: [sizing.{name}] has no points")
@@ -166,7 +161,7 @@ def row(spec, name, process, temp, vdd):
 
 def setup(spec, process, temp, vdd, name="ota1"):
     """The Setup of OTA name at one point."""
-    sizing = _table(spec.table, "sizing", name)
+    sizing = record_table(spec.table, "sizing", name)
     where = f"{spec.path} [sizing.{name}]"
     if sizing is None:
         raise BenchError(f"{spec.path}: no sizing record [sizing.{name}]")
@@ -174,7 +169,7 @@ def setup(spec, process, temp, vdd, name="ota1"):
         if not isinstance(sizing.get(key), str):
             raise BenchError(f"{where} {key} must be a name, not {sizing.get(key)!r}")
 
-    entries = _table(sizing, "devices") or {}
+    entries = record_table(sizing, "devices") or {}
     devices = {}
     for _, role in REPLICAS:
         entry = entries.get(role)
@@ -190,11 +185,11 @@ def setup(spec, process, temp, vdd, name="ota1"):
     point = row(spec, name, process, temp, vdd)
     place = f"{where} point at {process}, {temp:g} C, {vdd:g} V"
     levels = {key: _value(point, key, place) for key in ROW_KEYS}
-    allocation = _table(spec.table, "allocation", name)
+    allocation = record_table(spec.table, "allocation", name)
     return Setup(sizing["cell"], sizing["plain_cell"], devices,
                  _value(allocation, "load_integrate_pf", f"{spec.path} [allocation.{name}]") * 1e-12,
-                 _value(_table(spec.table, "levels"), "vcm", f"{spec.path} [levels]"),
-                 _value(_table(spec.table, "modulator"), "fs_hz", f"{spec.path} [modulator]"), **levels)
+                 _value(record_table(spec.table, "levels"), "vcm", f"{spec.path} [levels]"),
+                 _value(record_table(spec.table, "modulator"), "fs_hz", f"{spec.path} [modulator]"), **levels)
 
 
 # Deck

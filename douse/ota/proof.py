@@ -177,7 +177,7 @@ class Fitted:
 
 # Record
 
-def _number(where, table, key, positive=True):
+def record_number(where, table, key, positive=True):
     value = table.get(key) if isinstance(table, dict) else None
     if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) \
             or (positive and value <= 0):
@@ -185,14 +185,14 @@ def _number(where, table, key, positive=True):
     return float(value)
 
 
-def _whole(where, table, key):
+def record_whole(where, table, key):
     value = table.get(key)
     if isinstance(value, bool) or not isinstance(value, int) or value < 1:
         raise OtaError(f"{where} {key} must be a whole number of at least 1, not {value!r}")
     return value
 
 
-def _table(table, *keys):
+def record_table(table, *keys):
     for key in keys:
         table = table.get(key) if isinstance(table, dict) else None
     return table if isinstance(table, dict) else None
@@ -200,7 +200,7 @@ def _table(table, *keys):
 
 def load(spec, name="ota1"):
     """The Record of one OTA from a loaded specification."""
-    sizing = _table(spec.table, "sizing", name)
+    sizing = record_table(spec.table, "sizing", name)
     where = f"{spec.path} [sizing.{name}]"
     if sizing is None:
         raise OtaError(f"{spec.path}: no sizing record [sizing.{name}]")
@@ -208,7 +208,7 @@ def load(spec, name="ota1"):
         if not isinstance(sizing.get(key), str):
             raise OtaError(f"{where} {key} must be a name, not {sizing.get(key)!r}")
 
-    entries = _table(sizing, "devices")
+    entries = record_table(sizing, "devices")
     if entries is None:
         raise OtaError(f"{where} has no devices table")
     if missing := [role for role in ROLES if role not in entries]:
@@ -221,17 +221,17 @@ def load(spec, name="ota1"):
         place = f"{where} devices {role}"
         if not isinstance(entry, dict) or not isinstance(entry.get("device"), str):
             raise OtaError(f"{place} must be a table with a device name, not {entry!r}")
-        devices[role] = Device(role, entry["device"], _number(place, entry, "w"), _number(place, entry, "l"),
-                               _whole(place, entry, "nf"), _whole(place, entry, "series"),
-                               _number(place, entry, "current_ua") * 1e-6)
+        devices[role] = Device(role, entry["device"], record_number(place, entry, "w"), record_number(place, entry, "l"),
+                               record_whole(place, entry, "nf"), record_whole(place, entry, "series"),
+                               record_number(place, entry, "current_ua") * 1e-6)
 
-    predicted = _table(sizing, "predicted")
+    predicted = record_table(sizing, "predicted")
     if predicted is None:
         raise OtaError(f"{where} has no predicted table")
     keys = ["gm1_us", "gm3_us", "gm5_us", "open_unity_mhz", "open_peak_mhz", "dc_gain_db", "vcmi_v", "out_v",
             "vbp0_v", "vbp2_v", "vbn3_v", "vbn4_v", "cmfb1_v", "cmfb2_v", "pair_mhz", "plain_pair_mhz"]
-    figures = {key: _number(f"{where} predicted", predicted, key) for key in keys}
-    figures["open_peak_db"] = _number(f"{where} predicted", predicted, "open_peak_db", positive=False)
+    figures = {key: record_number(f"{where} predicted", predicted, key) for key in keys}
+    figures["open_peak_db"] = record_number(f"{where} predicted", predicted, "open_peak_db", positive=False)
 
     rows = [row for row in sizing.get("points", []) if isinstance(row, dict) and row.get("corner") == PROOF_POINT[0]
             and isinstance(row.get("temp"), numbers.Real) and math.isclose(row["temp"], PROOF_POINT[1])]
@@ -239,13 +239,13 @@ def load(spec, name="ota1"):
         raise OtaError(f"{where} has {len(rows)} points at {PROOF_POINT[0]}, {PROOF_POINT[1]:g} C, not one")
     row = rows[0]
 
-    allocation = _table(spec.table, "allocation", name)
+    allocation = record_table(spec.table, "allocation", name)
     if allocation is None:
         raise OtaError(f"{spec.path}: no budget record [allocation.{name}]")
     return Record(name, sizing["cell"], sizing["plain_cell"], devices, figures,
-                  _number(f"{spec.path} [allocation.{name}]", allocation, "load_integrate_pf") * 1e-12,
-                  _number(f"{spec.path} [levels]", _table(spec.table, "levels"), "vcm"),
-                  _number(f"{where} points", row, "vdd"),
+                  record_number(f"{spec.path} [allocation.{name}]", allocation, "load_integrate_pf") * 1e-12,
+                  record_number(f"{spec.path} [levels]", record_table(spec.table, "levels"), "vcm"),
+                  record_number(f"{where} points", row, "vdd"),
                   figures["pair_mhz"] * 1e6, figures["plain_pair_mhz"] * 1e6)
 
 
