@@ -9,7 +9,7 @@ from pathlib import Path
 from douse.circuits.netlist import Mos
 from douse.kit import model_name
 from douse.ota.errors import OtaError
-from douse.ota.proof import record_number, record_table, record_whole
+from douse.ota.proof import devices, record_number, record_table
 from douse.spice.run import body, header
 
 # Ports of the OTA cell with its common-mode feedback, in order
@@ -52,18 +52,6 @@ class Point:
 
     def __str__(self):
         return f"{self.corner} ({self.process}), {self.temp:g} C, {self.vdd:g} V"
-
-
-@dataclass(frozen=True)
-class Device:
-    role: str
-    device: str
-    w: float
-    l: float
-    nf: int
-    series: int
-    current: float
-    body: str
 
 
 @dataclass(frozen=True)
@@ -137,13 +125,6 @@ def _value(table, key, where, positive=True):
         raise BenchError(str(error)) from None
 
 
-def _whole(table, key, where):
-    try:
-        return record_whole(where, table, key)
-    except OtaError as error:
-        raise BenchError(str(error)) from None
-
-
 def row(spec, name, process, temp, vdd):
     """The [[sizing.NAME.points]] row of a process corner, temperature and supply."""
     sizing = record_table(spec.table, "sizing", name)
@@ -161,32 +142,17 @@ def row(spec, name, process, temp, vdd):
 
 def setup(spec, process, temp, vdd, name="ota1"):
     """The Setup of OTA name at one point."""
-    sizing = record_table(spec.table, "sizing", name)
-    where = f"{spec.path} [sizing.{name}]"
-    if sizing is None:
-        raise BenchError(f"{spec.path}: no sizing record [sizing.{name}]")
-    for key in ("cell", "plain_cell"):
-        if not isinstance(sizing.get(key), str):
-            raise BenchError(f"{where} {key} must be a name, not {sizing.get(key)!r}")
-
-    entries = record_table(sizing, "devices") or {}
-    devices = {}
-    for _, role in REPLICAS:
-        entry = entries.get(role)
-        place = f"{where} devices {role}"
-        if not isinstance(entry, dict) or not isinstance(entry.get("device"), str):
-            raise BenchError(f"{place} must be a table with a device name, not {entry!r}")
-        if entry.get("body") not in ("rail", "source"):
-            raise BenchError(f"{place} body must be rail or source, not {entry.get('body')!r}")
-        devices[role] = Device(role, entry["device"], _value(entry, "w", place), _value(entry, "l", place),
-                               _whole(entry, "nf", place), _whole(entry, "series", place),
-                               _value(entry, "current_ua", place) * 1e-6, entry["body"])
+    try:
+        sizing, where, found = devices(spec, name)
+    except OtaError as error:
+        raise BenchError(str(error)) from None
+    replicas = {role: found[role] for _, role in REPLICAS}
 
     point = row(spec, name, process, temp, vdd)
     place = f"{where} point at {process}, {temp:g} C, {vdd:g} V"
     levels = {key: _value(point, key, place) for key in ROW_KEYS}
     allocation = record_table(spec.table, "allocation", name)
-    return Setup(sizing["cell"], sizing["plain_cell"], devices,
+    return Setup(sizing["cell"], sizing["plain_cell"], replicas,
                  _value(allocation, "load_integrate_pf", f"{spec.path} [allocation.{name}]") * 1e-12,
                  _value(record_table(spec.table, "levels"), "vcm", f"{spec.path} [levels]"),
                  _value(record_table(spec.table, "modulator"), "fs_hz", f"{spec.path} [modulator]"), **levels)

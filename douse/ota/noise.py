@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from douse.budget.allocate import BudgetError
 from douse.budget.record import flicker_integral
 from douse.gmid.table import TableError
-from douse.ota import design, headroom
+from douse.ota import design, headroom, proof
 from douse.ota.errors import OtaError
 from douse.ota.sizing import Device, Sizing
 
@@ -78,29 +78,9 @@ def _band(band):
 
 def devices(spec, name="ota1"):
     """[sizing.NAME.devices] as sizing Devices."""
-    sizing = spec.table.get("sizing")
-    record = sizing.get(name) if isinstance(sizing, dict) else None
-    entries = record.get("devices") if isinstance(record, dict) else None
-    where = f"{spec.path} [sizing.{name}.devices]"
-    if not isinstance(entries, dict):
-        raise OtaError(f"{spec.path}: no sizing record [sizing.{name}.devices]")
-    found = {}
-    for role, entry in entries.items():
-        place = f"{where} {role}"
-        if not isinstance(entry, dict) or not isinstance(entry.get("device"), str):
-            raise OtaError(f"{place} must be a table with a device name, not {entry!r}")
-        for key in ("nf", "series"):
-            if isinstance(entry.get(key), bool) or not isinstance(entry.get(key), int) or entry[key] < 1:
-                raise OtaError(f"{place} {key} must be a whole number of at least 1, not {entry.get(key)!r}")
-        if entry.get("body") not in design.BODIES:
-            raise OtaError(f"{place} body must be one of {', '.join(design.BODIES)}, not {entry.get('body')!r}")
-        found[role] = Device(role, entry["device"], _positive(f"{place} w", entry.get("w")),
-                             _positive(f"{place} l", entry.get("l")), entry["nf"],
-                             _positive(f"{place} current_ua", entry.get("current_ua")) * 1e-6, entry["series"],
-                             entry["body"])
-    if missing := [role for role in ("M0", "M1", "M2", "M3", "M4", "M5", "M6") if role not in found]:
-        raise OtaError(f"{where} has no {', '.join(missing)}")
-    return found
+    _, _, found = proof.devices(spec, name)
+    return {role: Device(role, one.device, one.w, one.l, one.nf, one.current, one.series, one.body)
+            for role, one in found.items()}
 
 
 # Hand sum

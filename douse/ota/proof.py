@@ -14,6 +14,7 @@ from douse.circuits.netlist import Mos
 from douse.circuits.ota import CORE_PORTS
 from douse.kit import model_name
 from douse.ota import polezero
+from douse.ota.design import BODIES
 from douse.ota.errors import OtaError
 from douse.spice.run import SpiceError, problems, run
 
@@ -86,6 +87,7 @@ class Device:
     nf: int
     series: int
     current: float
+    body: str
 
 
 @dataclass(frozen=True)
@@ -198,8 +200,8 @@ def record_table(table, *keys):
     return table if isinstance(table, dict) else None
 
 
-def load(spec, name="ota1"):
-    """The Record of one OTA from a loaded specification."""
+def devices(spec, name="ota1"):
+    """(sizing table, its place, {role: Device}) of [sizing.NAME], with the cell names checked."""
     sizing = record_table(spec.table, "sizing", name)
     where = f"{spec.path} [sizing.{name}]"
     if sizing is None:
@@ -213,17 +215,23 @@ def load(spec, name="ota1"):
         raise OtaError(f"{where} has no devices table")
     if missing := [role for role in ROLES if role not in entries]:
         raise OtaError(f"{where} devices has no {', '.join(missing)}")
-    devices = {}
+    found = {}
     for role in ROLES:
-        if role not in entries:
-            continue
         entry = entries[role]
         place = f"{where} devices {role}"
         if not isinstance(entry, dict) or not isinstance(entry.get("device"), str):
             raise OtaError(f"{place} must be a table with a device name, not {entry!r}")
-        devices[role] = Device(role, entry["device"], record_number(place, entry, "w"), record_number(place, entry, "l"),
-                               record_whole(place, entry, "nf"), record_whole(place, entry, "series"),
-                               record_number(place, entry, "current_ua") * 1e-6)
+        if entry.get("body") not in BODIES:
+            raise OtaError(f"{place} body must be one of {', '.join(BODIES)}, not {entry.get('body')!r}")
+        found[role] = Device(role, entry["device"], record_number(place, entry, "w"), record_number(place, entry, "l"),
+                             record_whole(place, entry, "nf"), record_whole(place, entry, "series"),
+                             record_number(place, entry, "current_ua") * 1e-6, entry["body"])
+    return sizing, where, found
+
+
+def load(spec, name="ota1"):
+    """The Record of one OTA from a loaded specification."""
+    sizing, where, found = devices(spec, name)
 
     predicted = record_table(sizing, "predicted")
     if predicted is None:
@@ -242,7 +250,7 @@ def load(spec, name="ota1"):
     allocation = record_table(spec.table, "allocation", name)
     if allocation is None:
         raise OtaError(f"{spec.path}: no budget record [allocation.{name}]")
-    return Record(name, sizing["cell"], sizing["plain_cell"], devices, figures,
+    return Record(name, sizing["cell"], sizing["plain_cell"], found, figures,
                   record_number(f"{spec.path} [allocation.{name}]", allocation, "load_integrate_pf") * 1e-12,
                   record_number(f"{spec.path} [levels]", record_table(spec.table, "levels"), "vcm"),
                   record_number(f"{where} points", row, "vdd"),
