@@ -98,13 +98,15 @@ def design_ota(tables, spec, name, folder):
     settings = {"integrate": (targets.beta_integrate, targets.load_integrate + output.sense + output.refresh),
                 "hold": (targets.beta_hold, targets.load_hold + output.sense)}
     integrate, hold = settings["integrate"], settings["hold"]
+    o1_loads = {"integrate": first.sense + first.refresh, "hold": first.sense}
     results = []
     for operating in found:
         cc = sizing.cc.value
-        halves = {"integrate": smallsignal.half(operating, outer, cc, first.sense + first.refresh),
-                  "hold": smallsignal.half(operating, outer, cc, first.sense)}
-        quarters = {"integrate": smallsignal.half(operating, outer, cc * FAULT_SHARE, first.sense + first.refresh),
-                    "hold": smallsignal.half(operating, outer, cc * FAULT_SHARE, first.sense)}
+
+        def phased(value):
+            return {phase: smallsignal.half(operating, outer, value, load) for phase, load in o1_loads.items()}
+
+        halves, quarters = phased(cc), phased(cc * FAULT_SHARE)
         half = halves["integrate"]
         results.append(Point(operating, half, halves["hold"], smallsignal.half(operating, outer, cc),
                              polezero.phases(halves, "modified", integrate, hold),
@@ -137,10 +139,6 @@ def _format(value):
 
 def _inline(values):
     return "{" + ", ".join(f"{key} = {_format(value)}" for key, value in values.items()) + "}"
-
-
-def operating_vdd(result):
-    return result.at(*PROOF_POINT).operating.vdd
 
 
 def predicted(result):
@@ -212,7 +210,7 @@ def record_text(results):
         lines += ["", "# Common-mode feedback: sides a side in um, what they give, and the refresh switch at its slowest",
                   f"[sizing.{name}.feedback]"]
         lines += [f"{loop} = {_inline(values)}" for loop, values in
-                  feedback.record(result.feedback, operating_vdd(result)).items()]
+                  feedback.record(result.feedback, result.at(*PROOF_POINT).operating.vdd).items()]
         lines += ["", f"# At {PROOF_POINT[0]}, {PROOF_POINT[1]:g} C from the tables, for the proof against ngspice",
                   f"[sizing.{name}.predicted]"]
         lines += [f"{key} = {_format(value)}" for key, value in predicted(result).items()]
