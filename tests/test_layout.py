@@ -1,6 +1,5 @@
 import copy
 import json
-from collections import defaultdict
 from pathlib import Path
 
 import klayout.db as kdb
@@ -12,6 +11,7 @@ from douse.circuits.netlist import NetlistError
 from douse.kit import KitError
 from douse.layout import comparator as cmp_layout
 from douse.layout import primitives as prim
+from douse.layout import route
 from douse.layout.primitives import Canvas, LayoutError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -183,53 +183,12 @@ def test_comparator_refuses_missing_sizing(spec):
         cmp_layout.build(specification.Spec(spec.path, table))
 
 
-# symmetric routing
-
-def channel(name, terminals, turns=None):
-    found = cmp_layout.Channel(name)
-    found.mirror = {"a": "b", "b": "a"}
-    if turns is not None:
-        found.turns = turns
-    found.terminals = [prim.Terminal(net, x, 0, "below") for net, x in terminals]
-    found.assign()
-    return found
-
-
-def test_pair_apart_shares_one_track():
-    found = channel("apart", [("a", -3000), ("a", -2000), ("b", 2000), ("b", 3000)])
-    assert found.count == 1 and not found.crossings
-    (index, x0, x1), = found.pieces["a"]
-    assert found.pieces["b"] == [(index, -x1, -x0)]
-
-
-@pytest.mark.parametrize("near, far", [("a", "b"), ("b", "a")])
-def test_terminal_inside_the_bridge_takes_the_jog(near, far):
-    bridge = cmp_layout.BRIDGE
-    sign = -1 if near == "a" else 1
-    found = channel("cross", [(near, sign * (bridge - 5)), (near, -sign * 3000), (far, -sign * bridge), (far, sign * 3000)])
-    assert found.crossings == [(near, far, 0)]
-    found = channel("cross", [(near, sign * bridge), (near, -sign * 3000), (far, -sign * bridge), (far, sign * 3000)])
-    assert len(found.crossings) == 1
-
-
-def test_pair_takes_turns_on_the_bridge():
-    turns = defaultdict(int)
-    terminals = [("a", -2000), ("a", 1000), ("b", 2000), ("b", -1000)]
-    first = channel("first", terminals, turns)
-    second = channel("second", terminals, turns)
-    assert {first.crossings[0][1], second.crossings[0][1]} == {"a", "b"}
-
-
-def test_pair_with_both_nets_inside_the_bridge_is_refused():
-    near = cmp_layout.BRIDGE - 5
-    with pytest.raises(LayoutError, match="neither can cross"):
-        channel("cross", [("a", -near), ("a", 3000), ("b", near), ("b", -3000)])
-
+# comparator wiring
 
 def test_comparator_wiring_is_mirrored(spec):
     plan = cmp_layout.build(spec)
     mirror = plan.mirror
-    clear = cmp_layout.BRIDGE + cmp_layout.TRACK_END
+    clear = route.BRIDGE + route.TRACK_END
 
     def outside(pieces, flip=False):
         found = set()
@@ -248,4 +207,4 @@ def test_comparator_wiring_is_mirrored(spec):
     lines = plan.lines()
     for net, xs in lines.items():
         assert sorted(-x for x in xs) == sorted(lines[mirror.get(net, net)]), net
-        assert all(abs(x) >= cmp_layout.CENTRE_CLEAR for x in xs), net
+        assert all(abs(x) >= route.CENTRE_CLEAR for x in xs), net

@@ -7,8 +7,9 @@ import sys
 from pathlib import Path
 
 from douse import spec as specification
-from douse.benches import ota
+from douse.benches import clocks, ota
 from douse.benches.point import BenchError, from_environment, setup
+from douse.circuits.netlist import NetlistError
 from douse.kit import KitError
 from douse.ota.errors import OtaError
 from douse.spec import SpecError
@@ -32,17 +33,21 @@ def capacitors(spec):
 
 def main(argv=None, environment=None):
     parser = argparse.ArgumentParser(prog="python -m douse.benches")
-    parser.add_argument("bench", choices=ota.BENCH_NAMES)
+    parser.add_argument("bench", choices=(*ota.BENCH_NAMES, "clocks"))
     parser.add_argument("--spec", type=Path, default=Path("specs/dsm2.toml"))
     parser.add_argument("--netlists", type=Path, default=Path("build/netlists"),
                         help="where the plain twin's netlist lies (pz_compare)")
     args = parser.parse_args(argv)
     try:
         point = from_environment(os.environ if environment is None else environment)
+        if args.bench == "clocks":
+            for line in clocks.report(clocks.run(point, specification.load(args.spec))):
+                print(line)
+            return 0
         found = setup(specification.load(args.spec), point.process, point.temp, point.vdd)
         result = ota.run(args.bench, point, found, args.netlists / f"{found.plain_cell}.spice",
                          capacitors(specification.load(args.spec)))
-    except (BenchError, SpiceError, OtaError, SpecError, KitError) as error:
+    except (BenchError, SpiceError, OtaError, SpecError, KitError, NetlistError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
 

@@ -1,6 +1,6 @@
 """Every cell's generated schematic."""
 
-from douse.circuits import comparator, netlist, ota
+from douse.circuits import clkgen, comparator, netlist, ota
 
 
 def header(name, spec):
@@ -8,5 +8,5 @@ def header(name, spec):
 
 
 def netlists(spec):
-    built = [comparator.comparator(spec), *ota.cells(spec)]
+    built = [comparator.comparator(spec), clkgen.clkgen(spec), *ota.cells(spec)]
     return {cell.name: netlist.spice(cell, header(cell.name, spec)) for cell in built}
