@@ -53,6 +53,7 @@ netlists: $(VENV)/installed
 
 layout: netlists
 	$(PYTHON) -m douse layout $(SPEC) --out $(BUILD)/gds
+	$(PYTHON) -m douse.layout.picture $(BUILD)/gds/*.gds
 
 # Refresh the committed copies after a deliberate change; signoff compares them with each rebuild
 views: netlists

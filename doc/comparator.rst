@@ -51,7 +51,8 @@ state loaded them unequally and the schematic showed 5.3 mV of systematic offset
 Layout
 ------
 
-The layout is drawn by ``douse.layout.comparator``. The input pair is one row with shared
+The layout is placed by ``douse.layout.comparator`` and wired by our channel router,
+``douse.layout.route``, in its symmetric mode. The input pair is one row with shared
 diffusion in the order A A B B B B A A, sources at both ends, and a dummy at each end
 whose gate and outer diffusion are tied to the tail, all inside a p+ guard ring on VSS.
 The same function draws a PMOS pair in an n-well with an n+ ring. The other devices sit

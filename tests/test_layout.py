@@ -6,12 +6,15 @@ import klayout.db as kdb
 import pytest
 
 from douse import spec as specification
+from douse.circuits import clkgen as clkgen_circuit
+from douse.circuits.clkgen import clkgen
 from douse.circuits.comparator import comparator
 from douse.circuits.netlist import NetlistError
 from douse.kit import KitError
+from douse.layout import clkgen as clk_layout
 from douse.layout import comparator as cmp_layout
 from douse.layout import primitives as prim
-from douse.layout import route
+from douse.layout import route, rules
 from douse.layout.primitives import Canvas, LayoutError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -208,3 +211,193 @@ def test_comparator_wiring_is_mirrored(spec):
     for net, xs in lines.items():
         assert sorted(-x for x in xs) == sorted(lines[mirror.get(net, net)]), net
         assert all(abs(x) >= route.CENTRE_CLEAR for x in xs), net
+
+
+# clock generator
+
+@pytest.fixture(scope="module")
+def clock_plan(spec):
+    return clk_layout.build(spec)
+
+
+def changed_clock(spec, change):
+    table = copy.deepcopy(spec.table)
+    change(table)
+    return specification.Spec(spec.path, table)
+
+
+def gate_sizes(canvas):
+    found = []
+    for polygon in gates(canvas).each():
+        box = polygon.bbox()
+        assert polygon.area() == box.area()
+        found.append((box.height(), box.width()))
+    return sorted(found)
+
+
+def test_clock_generator_draws_every_device_once(spec, clock_plan):
+    devices = clkgen(spec).devices
+    assert gates(clock_plan.canvas).count() == len(devices)
+    assert gate_sizes(clock_plan.canvas) == sorted((round(one.w * 1000), round(one.l * 1000)) for one in devices)
+
+
+@pytest.mark.parametrize("delayed, gap", [(2, 4), (4, 8)])
+def test_clock_generator_follows_the_stage_counts(spec, delayed, gap):
+    other = changed_clock(spec, lambda table: table["clkgen"].update(delayed_stages=delayed, gap_stages=gap))
+    plan = clk_layout.build(other)
+    assert gates(plan.canvas).count() == len(clkgen(other).devices)
+
+
+def test_clock_generator_labels_every_port_on_metal(clock_plan):
+    canvas = clock_plan.canvas
+    labelled = {}
+    for metal in prim.METALS:
+        for text in kdb.Texts(canvas.cell.begin_shapes_rec(canvas.index(f"{metal}_label"))).each():
+            labelled.setdefault(text.string, []).append((metal, text))
+    assert sorted(labelled) == sorted(clkgen_circuit.PORTS)
+    for port, found in labelled.items():
+        for metal, text in found:
+            probe = kdb.Region(kdb.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
+            assert not (canvas.region(metal) & probe).is_empty(), port
+
+
+def test_clock_generator_has_no_met3(spec, tmp_path):
+    layout = kdb.Layout()
+    layout.read(str(clk_layout.write(spec, tmp_path)))
+    top = layout.top_cell()
+    assert top.name == "dsm2_clkgen"
+    assert gates_in(layout, top).count() == len(clkgen(spec).devices)
+    for name in ("via2", "met3", "met3_label", "met3_pin"):
+        assert top.begin_shapes_rec(layout.layer(*rules.LAYERS[name])).at_end(), name
+
+
+def gates_in(layout, top):
+    poly = kdb.Region(top.begin_shapes_rec(layout.layer(*rules.LAYERS["poly"])))
+    return (poly & kdb.Region(top.begin_shapes_rec(layout.layer(*rules.LAYERS["diff"])))).merged()
+
+
+def test_every_clock_generator_diffusion_lies_near_a_tap_of_its_row(clock_plan):
+    rows = [item for item in clock_plan.stack if isinstance(item, route.Row)]
+    assert len(rows) == 6
+    for row in rows:
+        taps = [(x, x + one.length) for one, x in row.placed if isinstance(one, prim.Tap)]
+        kind = {(one.polarity, one.net) for one, _ in row.placed if isinstance(one, prim.Tap)}
+        assert kind == ({("n", "VDD")} if row.well == "n" else {("p", "VSS")}), row.name
+        for one, x in row.placed:
+            if isinstance(one, prim.FingerRow):
+                assert one.polarity == ("p" if row.well == "n" else "n"), row.name
+                assert reach(x, x + one.length, taps) <= clk_layout.TAP_REACH, (row.name, x)
+
+
+def reach(start, end, taps):
+    """How far the farthest point of [start, end] lies from the nearest tap."""
+    points = {start, end}
+    for (_, left), (right, _) in zip(taps, taps[1:]):
+        middle = (left + right) / 2
+        if start <= middle <= end:
+            points.add(middle)
+    return max(min(max(0, a - point, point - b) for a, b in taps) for point in points)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda table: table.pop("clkgen"), r"no \[clkgen\] sizing record"),
+    (lambda table: table["clkgen"].pop("delay"), "delay must be a table"),
+    (lambda table: table["clkgen"]["driver"].update(p_w="wide"), "driver p_w must be a length"),
+    (lambda table: table["clkgen"]["nor"].update(n_w=-0.5), "nor n_w must be a length"),
+    (lambda table: table["clkgen"].update(gap_stages=5), "gap_stages must be an even whole number"),
+])
+def test_clock_generator_refuses_a_garbled_or_missing_record(spec, change, message):
+    with pytest.raises(NetlistError, match=message):
+        clk_layout.build(changed_clock(spec, change))
+
+
+# clock generator placement helpers
+
+SPACE = rules.DIFF_SPACE
+
+
+def test_farthest_diffusion_is_the_same_in_both_orders():
+    # the middle falls in the longer element
+    assert clk_layout.farthest([1000, 5000]) == clk_layout.farthest([5000, 1000]) == (6000 + 3 * SPACE) / 2
+    # the middle falls between two elements
+    assert clk_layout.farthest([1000, 1000]) == 1000 + SPACE
+
+
+def test_element_just_past_the_tap_reach_is_refused():
+    # a lone element lies half its length and one space from the taps at its ends
+    longest = 2 * clk_layout.TAP_REACH - 2 * SPACE
+    assert clk_layout.tap_cuts("r", [longest]) == []
+    with pytest.raises(LayoutError, match="more than 10000 nm from a tap"):
+        clk_layout.tap_cuts("r", [longest + rules.GRID])
+
+
+def test_run_just_past_the_tap_reach_takes_a_tap_between():
+    # a run of 2 * TAP_REACH whose middle falls in the second element
+    longest = 2 * clk_layout.TAP_REACH - 1000 - 3 * SPACE
+    assert clk_layout.tap_cuts("r", [1000, longest]) == []
+    assert clk_layout.tap_cuts("r", [1000, longest + rules.GRID]) == [1]
+    assert clk_layout.tap_cuts("r", [longest + rules.GRID, 1000]) == [1]
+    with pytest.raises(LayoutError, match="no elements"):
+        clk_layout.tap_cuts("r", [])
+
+
+def test_tap_goes_where_the_farthest_diffusion_is_nearest_in_both_orders():
+    # Taken from the long end, a greedy pass would tap before the last short element, 9.4 um from the farthest.
+    lengths = [1000] * 6 + [12000]
+    assert clk_layout.tap_cuts("r", lengths) == [6]
+    assert clk_layout.tap_cuts("r", lengths[::-1]) == [1]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_rows_line_up_on_the_longer_element_of_each_unit(swap):
+    short, long = prim.mos(N, 0.5, 0.35, 1, "y", "a", "VSS"), prim.mos("pfet_01v8_lvt", 1.5, 1.0, 1, "y", "a", "VDD")
+    wide, narrow = prim.mos(N, 0.5, 2.0, 1, "z", "y", "VSS"), prim.mos("pfet_01v8_lvt", 0.42, 1.0, 1, "z", "y", "VDD")
+    strips = [[short, wide], [long, narrow]]
+    (first, second), taps = clk_layout.line_up("r", strips[::-1] if swap else strips)
+    if swap:
+        first, second = second, first
+    assert first[0] + short.length / 2 == pytest.approx(second[0] + long.length / 2, abs=rules.GRID)
+    assert first[1] + wide.length / 2 == pytest.approx(second[1] + narrow.length / 2, abs=rules.GRID)
+    assert second[0] - taps[0] == prim.TAP_WIDTH + SPACE
+    assert first[1] - (second[0] + long.length) == SPACE
+    assert taps[-1] - (first[1] + wide.length) == SPACE
+    assert abs(taps[0] + taps[-1] + prim.TAP_WIDTH) <= rules.GRID
+    with pytest.raises(LayoutError, match="not one count"):
+        clk_layout.line_up("r", [[short, wide], [long]])
+
+
+def test_strip_of_two_shares_their_common_net():
+    cell = clkgen(specification.load(ROOT / "specs" / "dsm2.toml"))
+    nor_n = clk_layout.element([cell.device("MNA1NA"), cell.device("MNA1NB")], "sky130")
+    assert nor_n.columns == ("VSS", "a1", "VSS") and nor_n.gates == ("clkb", "f2")
+    nor_p = clk_layout.element([cell.device("MNA1PA"), cell.device("MNA1PB")], "sky130")
+    assert nor_p.columns == ("VDD", "na1_s", "a1") and nor_p.gates == ("clkb", "f2")
+    line = clk_layout.element([cell.device("MDL11N"), cell.device("MDL12N")], "sky130")
+    assert line.columns == ("dl1_1", "VSS", "d1") and line.gates == ("a1", "dl1_1")
+    with pytest.raises(LayoutError, match="differ in device or size"):
+        clk_layout.element([cell.device("MDL11N"), cell.device("MPA1N")], "sky130")
+    with pytest.raises(LayoutError, match="share no drain or source"):
+        clk_layout.element([cell.device("MNA1PB"), cell.device("MNO1PB")], "sky130")
+
+
+# pictures
+
+def test_picture_of_a_cell(spec, tmp_path):
+    from douse.layout import picture
+
+    gds = cmp_layout.write(spec, tmp_path)
+    png = picture.render(gds)
+    assert png == tmp_path / "dsm2_cmp.png"
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    with pytest.raises(LayoutError, match="no GDS"):
+        picture.render(tmp_path / "missing.gds")
+
+
+def test_picture_size_keeps_within_its_bounds():
+    from douse.layout import picture
+
+    assert picture.size(30.0, 15.0) == (1200, 600)
+    assert picture.size(10.0, 5.0) == (800, 400)
+    assert picture.size(200.0, 100.0) == (4000, 2000)
+    with pytest.raises(LayoutError, match="nothing to draw"):
+        picture.size(0.0, 0.0)

@@ -161,6 +161,34 @@ def test_row_placement():
         plan.device_row("empty", [])
 
 
+@pytest.mark.parametrize("gap, fits", [(rules.DIFF_SPACE, True), (rules.DIFF_SPACE - rules.GRID, False)])
+def test_row_at_given_places(gap, fits):
+    plan = Floorplan("top", "sky130")
+    one, two = prim.mos(N, 1.0, 0.5, 1, "y", "a", "VSS"), prim.mos(N, 0.5, 0.35, 1, "z", "y", "VSS")
+    xs = [-3000, -3000 + one.length + gap]
+    if fits:
+        row = plan.device_row("placed", [one, two], xs=xs)
+        assert [x for _, x in row.placed] == xs
+    else:
+        with pytest.raises(LayoutError, match="element 1 at x = .* lies within 270 nm of the one before"):
+            plan.device_row("placed", [one, two], xs=xs)
+
+
+@pytest.mark.parametrize("xs, message", [
+    ([0], "2 elements need 2 x positions, not 1"),
+    ([0, 5002], "grid"),
+    ([0, "5000"], "grid"),
+    ([5000, 0], "within 270 nm of the one before"),
+])
+def test_row_with_garbled_places_is_refused(xs, message):
+    plan = Floorplan("top", "sky130")
+    one, two = prim.mos(N, 1.0, 0.5, 1, "y", "a", "VSS"), prim.mos(N, 0.5, 0.35, 1, "z", "y", "VSS")
+    with pytest.raises(LayoutError, match=message):
+        plan.device_row("placed", [one, two], xs=xs)
+    with pytest.raises(LayoutError, match="left or xs, not both"):
+        plan.device_row("placed", [one, two], left=0, xs=[0, 5000])
+
+
 # plain wiring of a small logic cell
 
 def chain(symmetric):

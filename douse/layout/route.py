@@ -345,28 +345,50 @@ class Floorplan:
                 found.append(item.channel)
         return found
 
-    def device_row(self, name, elements, well=None, left=None, below_tracks=None, above_tracks=None):
+    def device_row(self, name, elements, well=None, left=None, below_tracks=None, above_tracks=None, xs=None):
         """A row with its own channels below and above, centred on x = 0 unless left gives its first diffusion's x.
 
+        xs instead gives every element's diffusion x, left to right, to line elements up with another row's.
         below_tracks and above_tracks limit the channels' tracks (tracks_within turns a height into tracks).
         """
         if not elements:
             raise LayoutError(f"row {name} has no elements")
-        if left is None:
-            length = sum(element.length for element in elements) + rules.DIFF_SPACE * (len(elements) - 1)
-            x = -snap(length // 2)
+        if xs is not None:
+            if left is not None:
+                raise LayoutError(f"row {name}: give left or xs, not both")
+            placed = self.spaced(name, elements, xs)
         else:
-            check_x(left, f"row {name}: left")
-            x = left
-        placed = []
-        for element in elements:
-            placed.append((element, x))
-            x += element.length + rules.DIFF_SPACE
+            if left is None:
+                length = sum(element.length for element in elements) + rules.DIFF_SPACE * (len(elements) - 1)
+                x = -snap(length // 2)
+            else:
+                check_x(left, f"row {name}: left")
+                x = left
+            placed = []
+            for element in elements:
+                placed.append((element, x))
+                x += element.length + rules.DIFF_SPACE
         below = self.add(Channel(f"{name}_below", side="below", tracks=below_tracks))
         row = self.add(Row(name, placed, below, None, well))
         row.above = self.add(Channel(f"{name}_above", tracks=above_tracks))
         row.distribute()
         return row
+
+    @staticmethod
+    def spaced(name, elements, xs):
+        xs = list(xs)
+        if len(xs) != len(elements):
+            raise LayoutError(f"row {name}: {len(elements)} elements need {len(elements)} x positions, not {len(xs)}")
+        placed = []
+        for index, (element, x) in enumerate(zip(elements, xs)):
+            check_x(x, f"row {name}: x of element {index}")
+            if placed:
+                before, start = placed[-1]
+                if x < start + before.length + rules.DIFF_SPACE:
+                    raise LayoutError(f"row {name}: element {index} at x = {x} nm lies within {rules.DIFF_SPACE} nm"
+                                      " of the one before (difftap.3)")
+            placed.append((element, x))
+        return placed
 
     def ringed_row(self, name, element, ring_net):
         """One element centred on x = 0 in a closed guard ring, together with its two channels.
