@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
 
-.PHONY: all gmid model budget allocation ota sizing netlists layout views test signoff clean
+.PHONY: all gmid model budget allocation ota sizing netlists layout views test signoff montecarlo clean
 
 all: gmid model budget ota netlists layout
 
@@ -64,6 +64,20 @@ test: $(VENV)/installed $(GMID)
 
 signoff: all
 	signoff run signoff/dsm2.toml
+
+# Mismatch rows' benches with more samples, at the rows' own corners and temperatures and signoff's fixed seeds.
+# The summary keeps sigma and range as signoff sim prints them and adds the mean of the sample runs.
+SAMPLES ?= 300
+CORES ?= 2
+MONTECARLO := $(BUILD)/montecarlo
+montecarlo: layout
+	mkdir -p $(MONTECARLO)
+	signoff sim signoff/dsm2.toml $$($(PYTHON) -m douse.montecarlo benches signoff/dsm2.toml) --samples $(SAMPLES) \
+		-j $(CORES) --out $(MONTECARLO)/runs > $(MONTECARLO)/sim.log 2>&1 || { cat $(MONTECARLO)/sim.log; exit 1; }
+	cat $(MONTECARLO)/sim.log
+	$(PYTHON) -m douse.montecarlo summary $(MONTECARLO)/sim.log $(MONTECARLO)/runs --samples $(SAMPLES) \
+		> $(MONTECARLO)/summary.tmp
+	mv $(MONTECARLO)/summary.tmp $(MONTECARLO)/summary.md
 
 clean:
 	rm -rf $(BUILD)

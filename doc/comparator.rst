@@ -65,9 +65,11 @@ ring.
 Results
 -------
 
-The figures below come from the extracted netlist of commit bab608d. The offset and the
-area are from ``signoff run signoff/dsm2.toml`` on a clean clone on two cores. The other
-figures are from ``signoff sim signoff/dsm2.toml cmp_offset --samples 0 --corner
+The figures below come from the extracted netlist with wiring capacitance and resistance
+(``parasitics = "rc"``, 784 resistors from Magic). The offset sigmas and the area are from
+``signoff run signoff/dsm2.toml --only drawn,spec -v`` on two cores. The offset means are
+from ``make montecarlo SAMPLES=40``, which ran the same 40 samples and gave the same sigmas.
+The other figures are from ``signoff sim signoff/dsm2.toml cmp_offset --samples 0 --corner
 tt,ss,ff,sf,fs --at temp=-40,27,125``, where each corner has its own supply (ss 1.14 V,
 ff 1.26 V, the others 1.2 V).
 
@@ -78,14 +80,14 @@ ff 1.26 V, the others 1.2 V).
      - Mean
      - Sigma
    * - -40 C
-     - -0.29 mV
+     - -0.38 mV
      - 3.59 mV
    * - 27 C
-     - -0.34 mV
-     - 3.64 mV
+     - -0.49 mV
+     - 3.66 mV
    * - 125 C
-     - -0.53 mV
-     - 3.85 mV
+     - -0.73 mV
+     - 3.83 mV
 
 .. list-table:: Decision time in ns, clock edge to DOUT at half supply, slower edge, 50 mV input
    :header-rows: 1
@@ -95,53 +97,77 @@ ff 1.26 V, the others 1.2 V).
      - 27 C
      - 125 C
    * - tt
-     - 12.4
-     - 10.6
-     - 9.8
-   * - ss
-     - 19.6
-     - 15.2
-     - 13.0
-   * - ff
-     - 8.6
-     - 7.9
-     - 7.7
-   * - sf
-     - 12.6
+     - 12.9
      - 11.1
      - 10.1
+   * - ss
+     - 20.2
+     - 15.7
+     - 13.4
+   * - ff
+     - 9.1
+     - 8.3
+     - 8.0
+   * - sf
+     - 13.1
+     - 11.5
+     - 10.5
    * - fs
-     - 15.8
-     - 12.0
-     - 10.4
+     - 16.3
+     - 12.4
+     - 10.8
 
 The static current with the clock stopped is 0.09 uA at ff and 0.23 uA at fs at 125 C,
-and under 0.02 uA at every other point. The nominal offset lies between -0.9 mV (fs,
--40 C) and +0.3 mV at the 15 points. The area is 302 um2 (15.2 um by 19.9 um) with 59.7 fF
-of wiring.
+and under 0.02 uA at every other point. The nominal offset lies between -0.84 mV (ff,
+125 C) and +0.22 mV (ss, -40 C) at the 15 points. The area is 302 um2 (15.2 um by 19.9 um)
+with 59.7 fF of wiring.
 
-Sign-off extracts wiring capacitance only. With wire resistance as well (``parasitics =
-"rc"``, 784 resistors from Magic) the nominal offset moved by at most 0.4 mV and the
-decision time grew by at most 0.5 ns at tt and ss at the three temperatures, while a bench
-run took 25 s instead of 3 s, which the 120 offset samples of CI can't afford.
+With 300 samples (``make montecarlo``, 14 minutes on three cores) the sigma is 3.77 mV,
+3.85 mV and 4.01 mV at -40 C, 27 C and 125 C, and every sample lies within 11.3 mV.
+
+Against capacitance only (the same ``signoff sim`` at tt and ss with ``parasitics = "c"``),
+wire resistance moved the nominal offset by at most 0.31 mV and lengthened the decision
+time by 0.31 ns to 0.63 ns. The 120 mismatch runs of sign-off took 3 minutes on two
+cores.
 
 The bench was also run at fast and hot with a low supply (ff and fs at 125 C, 1.14 V) and
-at slow and cold with both supply ends (ss and sf at -40 C, 1.14 V and 1.26 V). The
-comparator decided in every case, in at most 19.6 ns, with a nominal offset within
-0.5 mV.
+at slow and cold with both supply ends (ss and sf at -40 C, 1.14 V and 1.26 V), through
+``signoff sim`` with ``--at vdd=...``. The comparator decided in every case, in at most
+20.2 ns, with a nominal offset within 0.6 mV.
 
 Offset bench
 ------------
 
-``benches/cmp_offset.sp`` finds the offset of one mismatch sample in one transient. The
-differential input steps by 0.2 mV every 200 ns clock period from -32 mV to +32 mV, and
-each level is set at the falling clock edge so that it is held through the next decision.
-The offset is the middle of the step at which DOUT first goes high. The staircase is
-followed by one decision at -50 mV and one at +50 mV, which give the decision times, and
-by 2 us with the clock stopped low and 2 us stopped high, which give the static current.
-Each output is loaded with 50 fF. A run takes about 3 s including the model load.
+``benches/cmp_offset.sp`` finds the offset of one mismatch sample in one transient by a
+successive-approximation search, with a 200 ns clock. The first search decision is made at
+0 mV. Each later level lies half the previous step away, below after a high decision and
+above after a low one, and the first step is 16 mV. Ten decisions reach +-32 mV, six sigma
+of the 5 mV aim, and leave the flip inside one code of 62.5 uV, whose middle is the offset.
+Each level is set at the falling clock edge, so it is held through the precharge and the
+next decision. The search is made of the bench's own behavioural sources and switches with
+hysteresis, which hold the decisions, while the cell stays the transistor netlist.
 
-For one sample (seed 3 at tt, 27 C) the staircase gives 1.5 mV and a bisection over 14
-separate DC decisions of the same sample gives 1.41 mV (``tests/test_offset.py``). A
-sample whose offset lies outside the staircase finds no flip, and its run fails rather
-than passing.
+The flip depends on the previous decision. Bisections over single decisions, each after a
+decision at -50 mV or at +50 mV, put the flip after a high decision 0.45 mV higher on the
+schematic and 0.6 mV higher on the extracted netlist with capacitance only (two samples at
+tt, 27 C). We therefore put a decision at -50 mV before every search decision, so the
+offset is the flip after a low decision, as in the staircase bench that this one replaced.
+The search takes 20 decisions in all.
+
+After the search come a decision at -32 mV and one at +32 mV. The offset is read as DOUT
+rises at +32 mV, so a sample whose flip lies beyond the reach on either side prints no
+offset and its run fails. One decision at -50 mV and one at +50 mV then give the decision
+times, and 2 us with the clock stopped low and 2 us stopped high give the static current.
+Each output is loaded with 50 fF.
+
+A run takes 0.8 s with capacitance only and 2.6 s with wire resistance, including the
+model load (mean of the six runs at tt and ss). The staircase of 320 decisions took 3.6 s
+and 26 s at tt, 27 C.
+
+For two samples on the schematic at tt, 27 C the search agrees with a bisection over 14
+separate decisions, each after a low one (``tests/test_offset.py``). Seed 3 gives 1.406 mV
+against 1.436 mV, and seed 4 gives -4.156 mV against -4.162 mV. Over eleven samples (the
+nominal and seeds 1 to 10) the two differed by at most 0.072 mV, and the test allows one
+code plus 0.04 mV. On stand-ins from
+ideal elements, flips at +-1.3 mV and +-31.9 mV are found within half a code, and flips at
++-32.1 mV and 45 mV fail the run.

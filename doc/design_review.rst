@@ -68,9 +68,13 @@ First review
      - high
      - Every PMOS that sits off with its gate at its source is at least 1 um long or
        stacked, and the current budget has a leakage line.
-     - The netlist writer refuses a shorter off PMOS (tests/test_comparator.py), and
-       the comparator bench prints its static current. Planned: supply_current at ff
-       and fs at 125 C (``douse:cell:dsm2``).
+     - The netlist writer refuses a shorter off PMOS (tests/test_comparator.py,
+       tests/test_clocks.py), and the comparator and clocks benches print their static
+       current. On the extracted clock generator (every PMOS 1 um long or longer) the
+       static current is 0.29 uA at ff and 0.78 uA at fs at 125 C, against the 21 uA
+       to 36 uA of the failing case (``signoff sim signoff/dsm2.toml clocks``,
+       doc/clocks.rst). Planned: supply_current at ff and fs at 125 C
+       (``douse:cell:dsm2``).
    * - R5
      - With Cc returned to the source of M3 the closed-loop pole is
        beta wu / (1 + beta gm1/gm3), and at 1.5 MHz a slewing model needs 1.97 us to
@@ -135,7 +139,11 @@ First review
      - low
      - The clocks bench prints the non-overlap at all 15 points against
        clock_nonoverlap.
-     - Planned: clocks bench at all 15 points (``douse:cell:dsm2_clkgen``).
+     - The clocks bench runs at all 15 points on the extracted clock generator in
+       every sign-off (row clock_nonoverlap). The shortest gap is 9.07 ns at ff,
+       -40 C as the finding expects, but the longest is 21.90 ns at ss, -40 C, with
+       ss, 125 C at 21.55 ns, so a bench at the finding's two points would still have
+       missed the longest case by 0.35 ns (doc/clocks.rst).
 
 Second review
 -------------

@@ -10,21 +10,22 @@ from douse.spice.run import SpiceError, body, header, problems, run, section, va
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "cmp_offset.sp"
 CASES = ROOT / "tests" / "cases"
-SEED = 3
 PROBED = ("xmin1", "xmin2", "xmln1", "xmln2")
 PRINT_DRAW = "print " + " ".join(f"@m.xdut.{name}.msky130_fd_pr__nfet_01v8_lvt[delvto]" for name in PROBED)
 
-# Each pass starts from a fresh operating point with the input held, and decides once.
-BISECTION = """dsm2_cmp offset by bisection over single decisions
+# Each pass starts from a fresh operating point, decides once at -50 mV and then once at the trial level, which is
+# set as the clock falls. The flip moves by about 0.5 mV with the previous decision, and the bench measures it
+# after a low one.
+BISECTION = """dsm2_cmp offset by bisection over single decisions after a low one
 xdut inp inn clk dout doutb vdd 0 dsm2_cmp
 vsup vdd 0 {vdd}
 cout dout 0 50f
 coutb doutb 0 50f
-vdiff diff 0 dc 0
+vdiff diff 0 pwl(0 -50m 200n -50m 200.001n 0)
 vcm cm 0 0.6
 einp inp cm diff 0 0.5
 einn inn cm diff 0 -0.5
-vclk clk 0 pulse(0 {vdd} 20n 1n 1n 100n 400n)
+vclk clk 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
 .options reltol=3e-4
 .control
 PRINT_DRAW
@@ -33,9 +34,11 @@ let high = 32m
 let pass = 0
 while pass < 14
   let middle = (low + high)/2
-  alter vdiff dc = $&middle
-  tran 0.5n 150n
-  meas tran decided find v(dout) at=140n
+  alter @vdiff[pwl] = [ 0 -50m 200n -50m 200.001n $&middle ]
+  tran 0.5n 350n
+  meas tran before find v(dout) at=190n
+  meas tran decided find v(dout) at=340n
+  echo "before$&pass = $&before"
   echo "decision$&pass = $&decided"
   if decided > 0.6
     let high = middle
@@ -49,6 +52,12 @@ print flip_mv
 .endc
 """.replace("PRINT_DRAW", PRINT_DRAW)
 
+# The search reports the middle of its last code of 62.5 uV, the bisection the middle of 3.9 uV. Over eleven
+# samples on the schematic at tt, 27 C (the nominal and seeds 1 to 10) the two differed by at most 0.072 mV, so
+# 0.04 mV is allowed on top of one code.
+CODE_MV = 64 / 2**10
+AGREEMENT_MV = CODE_MV + 0.04
+
 
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
@@ -61,19 +70,25 @@ def sample(figures):
     return [figures[f"@m.xdut.{name}.msky130_fd_pr__nfet_01v8_lvt[delvto]"] for name in PROBED]
 
 
-# staircase against bisection
+# search against bisection
 
+# Seed 3 flips at +1.4 mV and seed 4 at -4.2 mV, so a search that moved the wrong way or read DOUT inverted would
+# miss at least one of them.
 @pytest.mark.spice
-def test_staircase_agrees_with_bisection(netlist, tmp_path):
-    staircase = run(BENCH, tmp_path / "staircase", seed=SEED, netlists=[netlist], extra=[".control", PRINT_DRAW, ".endc"],
-                    want=["offset_mv", "t_decide_ns", "i_static_ua"])
-    bisection = run(BISECTION, tmp_path / "bisection", seed=SEED, netlists=[netlist], want=["flip_mv"])
+@pytest.mark.parametrize("seed, sign", [(3, 1), (4, -1)])
+def test_search_agrees_with_bisection(netlist, tmp_path, seed, sign):
+    search = run(BENCH, tmp_path / "search", seed=seed, netlists=[netlist], extra=[".control", PRINT_DRAW, ".endc"],
+                 want=["offset_mv", "t_decide_ns", "i_static_ua"])
+    bisection = run(BISECTION, tmp_path / "bisection", seed=seed, netlists=[netlist], want=["flip_mv"])
 
-    assert sample(staircase) == sample(bisection)
-    assert len(set(sample(staircase))) == len(PROBED)
+    assert sample(search) == sample(bisection)
+    assert len(set(sample(search))) == len(PROBED)
+    before = [bisection[f"before{index}"] for index in range(14)]
     decisions = [bisection[f"decision{index}"] for index in range(14)]
+    assert all(value < 0.12 for value in before), before
     assert all(value < 0.12 or value > 1.08 for value in decisions), decisions
-    assert abs(staircase["offset_mv"] - bisection["flip_mv"]) < 0.5
+    assert sign * bisection["flip_mv"] > 1
+    assert abs(search["offset_mv"] - bisection["flip_mv"]) < AGREEMENT_MV
 
 
 @pytest.mark.spice
@@ -104,6 +119,33 @@ def test_bench_picks_the_slower_edge_and_the_larger_draw_in_either_order(
 
     assert figures["t_decide_ns"] == pytest.approx(decide_ns, abs=0.2)
     assert figures["i_static_ua"] == pytest.approx(static_ua, abs=0.01)
+
+
+# Stand-in with a known flip, from the slow-fall stand-in with its input comparison moved by the offset
+@pytest.fixture
+def offset_standin(tmp_path):
+    def make(offset_mv):
+        text = (CASES / "cmp_fall_slow.spice").read_text()
+        assert text.count("v(INP) > v(INN)") == 1
+        path = tmp_path / f"standin_{offset_mv}.spice"
+        path.write_text(text.replace("v(INP) > v(INN)", f"v(INP) - v(INN) > {offset_mv}m"))
+        return path
+
+    return make
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("offset_mv", [1.3, -1.3, 31.9, -31.9])
+def test_search_finds_a_known_flip_within_half_a_code(offset_standin, tmp_path, offset_mv):
+    figures = run(BENCH, tmp_path, netlists=[offset_standin(offset_mv)], want=["offset_mv"])
+    assert abs(figures["offset_mv"] - offset_mv) <= CODE_MV / 2
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("offset_mv", [32.1, -32.1, 45])
+def test_flip_beyond_the_reach_fails_the_run(offset_standin, tmp_path, offset_mv):
+    with pytest.raises(SpiceError, match="vflip"):
+        run(BENCH, tmp_path, netlists=[offset_standin(offset_mv)], want=["offset_mv"])
 
 
 # runner
