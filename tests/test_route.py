@@ -299,3 +299,29 @@ def test_pair_with_both_nets_inside_the_bridge_is_refused():
     near = route.BRIDGE - 5
     with pytest.raises(LayoutError, match="neither can cross"):
         symmetric([("a", -near), ("a", 3000), ("b", near), ("b", -3000)])
+
+
+def test_finish_refuses_a_device_left_out():
+    from douse.circuits.netlist import Mos, Subckt
+
+    plan = Floorplan("left_out", "sky130")
+    plan.device_row("n", [prim.tap("p", "VSS"), prim.mos(N, 0.42, 0.5, 1, "Y", "A", "VSS")], left=0)
+    cell = Subckt("left_out", ["A", "Y", "VSS"], [Mos("MN", N, "Y", "A", "VSS", "VSS", 0.42, 0.5),
+                                                  Mos("MP", P, "Y", "A", "VDD", "VDD", 0.42, 1.0)])
+    plan.claim(cell.devices[:1], "n", "n")
+    with pytest.raises(LayoutError, match="left_out: no place for MP"):
+        plan.finish(cell)
+    assert plan.finish(Subckt("left_out", ["A", "Y", "VSS"], cell.devices[:1])) is plan
+
+
+def test_claim_refuses_a_device_twice_and_one_of_the_other_type():
+    from douse.circuits.netlist import Mos
+
+    plan = Floorplan("claims", "sky130")
+    nmos, pmos = Mos("MN", N, "Y", "A", "VSS", "VSS", 0.42, 0.5), Mos("MP", P, "Y", "A", "VDD", "VDD", 0.42, 1.0)
+    plan.claim([nmos], "n", "bottom")
+    with pytest.raises(LayoutError, match="MN is placed twice"):
+        plan.claim([nmos], "n", "top")
+    with pytest.raises(LayoutError, match="MP is not n-type and can't sit in row bottom"):
+        plan.claim([pmos], "n", "bottom")
+    assert plan.claimed == {"MN"}

@@ -156,7 +156,6 @@ def build(spec):
     subckt = clkgen(spec)
     _, stages = record(spec)
     plan = Floorplan(subckt.name, spec.kit)
-    used = set()
     for name, polarities, units, flipped in rows(stages):
         strips = []
         for polarity in polarities:
@@ -166,12 +165,7 @@ def build(spec):
                     devices = [subckt.device(one) for one in unit]
                 except NetlistError as error:
                     raise LayoutError(str(error)) from None
-                for one in devices:
-                    if one.name in used:
-                        raise LayoutError(f"{one.name} is placed twice")
-                    if one.polarity != polarity:
-                        raise LayoutError(f"{one.name} is not {polarity}-type and can't sit in row {name}_{polarity}")
-                    used.add(one.name)
+                plan.claim(devices, polarity, f"{name}_{polarity}")
                 drawn = element(devices, spec.kit)
                 row.append(drawn.flipped() if flipped else drawn)
             strips.append(row)
@@ -183,15 +177,7 @@ def build(spec):
             placed = sorted([*zip(xs, row), *((x, supply) for x in taps)], key=lambda pair: pair[0])
             plan.device_row(f"{name}_{polarity}", [one for _, one in placed], xs=[x for x, _ in placed],
                             well="n" if polarity == "p" else None)
-    missing = [one.name for one in subckt.devices if one.name not in used]
-    if missing:
-        raise LayoutError(f"{subckt.name}: no place for {', '.join(missing)}")
-
-    plan.route()
-    plan.place()
-    plan.draw()
-    plan.label_ports(subckt.ports)
-    return plan
+    return plan.finish(subckt)
 
 
 def write(spec, out):

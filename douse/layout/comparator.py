@@ -94,15 +94,10 @@ def build(spec):
     dummies = [one for one in subckt.devices if one.dummy]
     plan.matched = [matched_row(plan, "input", first, second, dummies, ring_net="VSS")]
 
-    used = {first.name, second.name, *(one.name for one in dummies)}
+    plan.claim([first, second, *dummies], first.polarity, "input")
     for name, layout, polarity in [("nmos", NMOS_ROW, "n")] + [(f"pmos{k}", row, "p") for k, row in enumerate(PMOS_ROWS)]:
         devices = [subckt.device(entry.rstrip("*")) for entry in layout if entry != "tap"]
-        for one in devices:
-            if one.name in used:
-                raise LayoutError(f"{one.name} is placed twice")
-            if one.polarity != polarity:
-                raise LayoutError(f"{one.name} is not {polarity}-type and can't sit in row {name}")
-            used.add(one.name)
+        plan.claim(devices, polarity, name)
         tallest = max(one.w for one in devices)
         elements = []
         for entry in layout:
@@ -113,15 +108,7 @@ def build(spec):
             element = transistor(subckt.device(entry.rstrip("*")), spec.kit)
             elements.append(element.flipped() if entry.endswith("*") else element)
         plan.device_row(name, elements, well="n" if polarity == "p" else None)
-    missing = [one.name for one in subckt.devices if one.name not in used]
-    if missing:
-        raise LayoutError(f"{subckt.name}: no place for {', '.join(missing)}")
-
-    plan.route()
-    plan.place()
-    plan.draw()
-    plan.label_ports(subckt.ports)
-    return plan
+    return plan.finish(subckt)
 
 
 def write(spec, out):

@@ -325,6 +325,7 @@ class Floorplan:
         self.ringed = []
         self.rings = []
         self.turns = defaultdict(int)
+        self.claimed = set()
 
     def add(self, item):
         for channel in (item, getattr(item, "channel", None)):
@@ -609,3 +610,23 @@ class Floorplan:
                     break
             else:
                 raise LayoutError(f"port {port} reaches no met1 track")
+
+    def claim(self, devices, polarity, row):
+        """Marks devices as placed in row, which holds one polarity."""
+        for one in devices:
+            if one.name in self.claimed:
+                raise LayoutError(f"{one.name} is placed twice")
+            if one.polarity != polarity:
+                raise LayoutError(f"{one.name} is not {polarity}-type and can't sit in row {row}")
+            self.claimed.add(one.name)
+
+    def finish(self, subckt):
+        """Routes, places, draws and labels the cell once every device of subckt is claimed."""
+        missing = [one.name for one in subckt.devices if one.name not in self.claimed]
+        if missing:
+            raise LayoutError(f"{subckt.name}: no place for {', '.join(missing)}")
+        self.route()
+        self.place()
+        self.draw()
+        self.label_ports(subckt.ports)
+        return self
