@@ -57,11 +57,11 @@ First review
      - c1 = 0.25 with one capacitor for sampling and DAC, c2 = 0.5 and b2 = 0.25, which
        keeps the noise transfer function and the ideal SNDR.
      - The swing check of the behavioural loop (tests/test_model_swing.py) passes at
-       -6 dBFS against the range of the scratch second stage at ss, 1.14 V, 125 C, and
-       misses at full scale (``douse:model:full-scale-swing``). The range is the one the
-       OTA sizing's headroom check writes for each point into the sizing record
-       (tests/test_model_swing.py reads it, tests/test_ota_sizing.py holds it to M5's and
-       M6's saturation voltages).
+       -6 dBFS and at -3 dBFS, the largest input of the pin table (finding D1), against
+       the range at ss, 1.14 V, 125 C. The range is the one the OTA sizing's headroom
+       check writes for each point into the sizing record (tests/test_model_swing.py
+       reads it, tests/test_ota_sizing.py holds it to M5's and M6's saturation
+       voltages).
    * - R4
      - A delay line of minimum-length logic PMOS leaks 21 uA to 36 uA at 1.26 V and
        125 C, which breaks supply_current.
@@ -460,3 +460,44 @@ faults.
        (E1), gives 11.8 dB.
      - ``douse:ota:hold-peaking``. Planned: ota_loop in both phases.
 
+Review of the input range
+-------------------------
+
+The third review of the plan found that the pin table allowed an input the loop cannot
+convert. The plan now ends the specified input at -3 dBFS and asks for a recovery from
+overload instead. The plan records that the change went to one reviewer, whose
+findings it does not hold yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The pin table allowed inputs up to full scale, 0.6 V peak differential. A 1-bit
+       loop cannot follow an input at its own reference: at full scale the behavioural
+       loop drives y1 to 0.70 V to 0.77 V and y2 to 3.2 V to 11.6 V, against the first
+       OTA's range of 0.581 V at ss, 1.14 V, 125 C in the scratch sizing (0.686 V in the
+       sizing record), and its states fit only up to -2.5 dBFS (-1.5 dBFS against
+       0.686 V).
+     - medium
+     - The specified input ends at -3 dBFS, 0.42 V peak differential (``[pins.input]``
+       of the specification). Up to 1.2 times full scale the integrators clip, and the
+       loop must return to its normal states within 16 periods after the input falls
+       back to -6 dBFS. The plan's numpy loop did so within 12 periods with both states
+       clipped at 0.581 V. The datasheet must state the range and the recovery.
+     - The swing check judges -3 dBFS: at ss, 125 C the largest state is 0.469 V
+       against 0.686 V (tests/test_model_swing.py,
+       test_states_at_the_largest_allowed_input_fit_the_range). The overload check
+       holds both loops at 0.8, 1.0 and 1.2 times full scale for 2000 periods at each of
+       the 15 points, clipped at that point's range (tests/test_model_overload.py, and
+       Behavioural loop, Overload recovery). Both return within 13 periods at ss, 125 C, but the wider ranges
+       of the other points take the plain loop up to 26 periods (1.0, sf, -40 C) and
+       both loops up to 25 (1.2, tt, -40 C), and the Cg loop 17 at 1.0 (ss, 27 C), so
+       the check misses (``douse:model:overload-recovery``). Planned: the same case on
+       the supply bench's transistor-level run (``douse:cell:dsm2``) and the datasheet
+       line (``douse:views:datasheet``).

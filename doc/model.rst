@@ -26,7 +26,7 @@ with c1 = Cs1/Ci1 = 0.25, c2 = Cs2/Ci2 = 0.5 and b2 = Cdac2/Ci2 = 0.25. The loop
 also carry the NTF zero of a small capacitor Cg, as y1[n+1] -= g y2[n] with g from the
 optional ``g`` of ``[model]`` (0, the plain loop, where it is absent). The noise
 allocation compares both loops (``doc/budget.rst``), and every figure on this page is
-of the plain loop. Reading the
+of the plain loop except those of the overload recovery, which runs both. Reading the
 record refuses capacitors whose ratios differ from the coefficients of
 ``[modulator]``, and a b2 other than 2 c1 c2. Voltages are differential, and full scale
 is the differential reference, 0.6 V.
@@ -182,19 +182,123 @@ Swing
 
 The largest states are checked against the output range of the first OTA at ss,
 1.14 V and 125 C (finding R3), with every effect on except the range itself, so that
-clipping cannot hide them. Until the headroom check of the sized OTA gives the range, it
-comes from the scratch sizing's second stage in ``[model.output_stage]``. M5 (20/0.5 um)
-and M6 (4/1 um) at 3 uA keep their saturation voltage from the gm/ID tables plus the
-50 mV of the headroom rule, and M6 sets the upper edge at 0.89 V, so the range is
-0.581 V differential.
+clipping cannot hide them. The range comes from the OTA sizing's headroom check, which
+writes for each point the output levels at which M5 and M6 still keep their saturation
+voltage plus the 50 mV of the headroom rule (``out_low`` and ``out_high`` of
+``[[sizing.ota1.points]]``). At ss, 125 C M6 sets the upper edge at 0.943 V, so the
+range is 0.686 V differential, the narrowest of the 15 points.
 
-At -6 dBFS the states reach 0.41 V (y1) and 0.31 V (y2), which is 0.68 Vref and
-0.52 Vref as the plan expected. The pin table allows inputs up to full scale, but a
-1-bit loop cannot follow an input at its own reference. At 0 dBFS y1 reaches 0.70 V to
-0.77 V and y2 3.2 V to 11.6 V. The states stay within the range up to -2.5 dBFS
-(``build/model/swing.png``). The full-scale case is a failing test and a row of
-``signoff/pending``, because the input range of the pin table must come down to what
-the loop converts.
+Two levels are judged: the record's -6 dBFS and the largest input of the pin table,
+-3 dBFS or 0.42 V peak differential (``largest_dbfs`` of ``[pins.input]``). A 1-bit
+loop cannot follow an input near its own reference, so the specified input range ends
+there. The sweep runs on to full scale in 0.5 dB steps to show where the states stop
+fitting.
+
+.. list-table:: Largest states at ss, 125 C against 0.686 V (``build/model/swing.csv``)
+   :header-rows: 1
+
+   * - Input
+     - y1 (V)
+     - y2 (V)
+     - Judged
+   * - -6 dBFS
+     - 0.408 to 0.411
+     - 0.308 to 0.316
+     - yes
+   * - -3 dBFS
+     - 0.468 to 0.469
+     - 0.441 to 0.461
+     - yes
+   * - 0 dBFS
+     - 0.698 to 0.770
+     - 3.21 to 11.55
+     - no
+
+At -6 dBFS the states are 0.68 Vref and 0.52 Vref, as the plan expected. At -3 dBFS the
+largest state (y1 at 332 Hz) keeps 0.216 V to the range. At full scale y2 grows to
+volts, and the states fit up to -1.5 dBFS (``build/model/swing.png``).
+
+Overload recovery
+-----------------
+
+Between -3 dBFS and 1.2 times full scale (0.72 V peak differential) the pin table lets
+the integrators clip, but the loop must be back in its normal states within 16 periods
+after the input falls back to -6 dBFS (``overload`` and ``recovery_periods`` of
+``[pins.input]``). The check (``douse.model.overload``, ``[model.overload]``) holds a DC
+input of 0.8, 1.0 and 1.2 times full scale, of either sign, for 2000 periods, and then
+applies each of the record's three tones at -6 dBFS from phase zero for a watch of
+2048 periods. It runs the plain loop and the Cg loop with the allocation's g
+(4.041e-4) with every effect on at each of the 15 points of the headroom check, and
+clips both states at that point's output range, the first OTA's as in the swing check.
+The second OTA's own range is 0.02 V to 0.04 V wider at every point (0.712 V at ss,
+125 C), which the check does not use. The figure of a loop and level is the worst over
+the points, the two signs and the three tones. The noise streams start from
+the record's seed in every run.
+
+We call the states normal when the magnitudes of y1 and y2 both lie within the envelope
+of the same loop at the same point run on the same tone from rest, widened by 10 %. The
+envelope is the largest magnitude of each state in that reference run over the whole
+record of 2^16 periods. The recovery is the number of periods from the fall of the input
+to the first period from which every later state of the watch is normal. A recovery of
+13 periods thus means that the states are normal at the 13th period after the fall and
+at every period after it. At least 1024 normal periods must end the watch, so a loop
+whose states are still outside the envelope late in the watch has not recovered, and the
+check fails it without a figure. The margin covers the peaks of the chaotic loop itself.
+Once 64 periods had passed since the fall, the states of 8 of the 540 watches still
+passed their envelope, by at most 3.0 %, and over the last 1024 periods they reached at
+most 1.03 times it. Without the margin such a late peak would count as a recovery
+hundreds of periods long.
+
+.. list-table:: Recovery after 2000 periods of overload (``make model``, ``build/model/overload.csv``)
+   :header-rows: 1
+
+   * - Loop
+     - Level (of full scale)
+     - Worst recovery (periods)
+     - At
+     - At ss, 125 C (periods)
+   * - plain
+     - 0.8
+     - 0
+     - every point
+     - 0
+   * - plain
+     - 1.0
+     - 26
+     - sf, -40 C (0.918 V)
+     - 8
+   * - plain
+     - 1.2
+     - 25
+     - tt, -40 C (0.899 V)
+     - 13
+   * - Cg
+     - 0.8
+     - 0
+     - every point
+     - 0
+   * - Cg
+     - 1.0
+     - 17
+     - ss, 27 C (0.745 V)
+     - 11
+   * - Cg
+     - 1.2
+     - 25
+     - tt, -40 C (0.899 V)
+     - 13
+
+At 0.8 of full scale nothing clips (y2 reaches 0.672 V at ss, 125 C, 98 % of the
+range), and the states are normal when the input falls. At 1.0 and 1.2 y2 sits at the
+range when the input falls, and y1 as well at 1.2. Both integrators must then unwind,
+and the ringing that follows lasts longer the wider the range. With ideal integrators
+and only the clipping, both loops return from 1.2 times full scale within 11 periods at
+0.581 V, 13 at 0.686 V, 16 at 0.745 V and 23 to 25 at 0.9 V to 0.995 V. The plan's
+12 periods held for the 0.581 V range of the scratch sizing. The sized first OTA's range
+is wider at every other point, where the loops need up to 26 periods, so both loops miss
+the 16 periods at 1.0 and 1.2 times full scale. The case is a failing test
+(``tests/test_model_overload.py``, ``test_loop_returns_within_the_pin_table_limit``) and
+a row of ``signoff/pending`` (``douse:model:overload-recovery``).
 
 Second simulations
 ------------------

@@ -1,6 +1,7 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pandas as pd
 import pytest
 
@@ -33,18 +34,50 @@ def test_states_at_minus_6_dbfs_fit_the_range(checked):
     assert (chosen[["y1_max_v", "y2_max_v"]].max(axis=1) <= limit).all()
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at full scale, the largest input the pins allow, a 1-bit loop "
-                                       "cannot follow and y2 grows to volts")
 def test_states_at_the_largest_allowed_input_fit_the_range(checked):
     frame, limit, _ = checked
-    chosen = frame[frame.level_dbfs == 0.0]
+    largest = record.input_range(specification.load(SPEC)).largest_dbfs
+    assert largest == -3.0
+    chosen = frame[np.isclose(frame.level_dbfs, largest)]
     assert len(chosen) == 3
     assert (chosen[["y1_max_v", "y2_max_v"]].max(axis=1) <= limit).all()
 
 
-def test_swing_misses_name_both_levels_only_where_they_fail(checked):
+def test_swing_check_judges_the_plan_amplitude_and_the_largest_allowed_input(checked):
     _, _, misses = checked
+    assert misses == []
+
+
+def test_sweep_runs_on_to_full_scale_where_the_states_do_not_fit(checked):
+    frame, limit, _ = checked
+    misses = build.swing_misses(frame, limit, (0.0,))
     assert misses and all("0.0 dBFS" in miss for miss in misses)
+
+
+def test_level_the_sweep_did_not_run_fails(checked):
+    frame, limit, _ = checked
+    with pytest.raises(ModelError, match="no row at -2.9 dBFS"):
+        build.swing_misses(frame, limit, (-2.9,))
+
+
+def test_largest_allowed_input_is_read_from_the_pin_table(edited):
+    spec = edited(SPEC, "largest_dbfs = -3.0", "largest_dbfs = -4.5")
+    assert build.judged_levels(spec, record.read(spec)) == pytest.approx((-6.02, -4.5), abs=0.01)
+
+
+@pytest.mark.parametrize("new, words", [("largest_dbfs = -7.0", "lies under the record's amplitude"),
+                                        ("largest_dbfs = 0.5", "at most 0"),
+                                        ('largest_dbfs = "-3"', "must be a number")])
+def test_garbled_largest_allowed_input_fails(edited, new, words):
+    spec = edited(SPEC, "largest_dbfs = -3.0", new)
+    with pytest.raises(ModelError, match=words):
+        build.judged_levels(spec, record.read(spec))
+
+
+def test_pin_table_without_the_input_fails(edited):
+    spec = edited(SPEC, "[pins.input]", "[pins.inputs]")
+    with pytest.raises(ModelError, match="no \\[input\\] table"):
+        build.judged_levels(spec, record.read(spec))
 
 
 def test_state_at_the_range_passes_and_just_past_fails():

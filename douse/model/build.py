@@ -10,7 +10,7 @@ import pandas as pd
 
 from douse.gmid import switches as gates
 from douse.gmid.table import load
-from douse.model import cascade, formula, loop, plan as record, swing
+from douse.model import cascade, formula, loop, overload, plan as record, swing
 from douse.model.integrator import ModelError
 from douse.model.spectrum import plot, sndr, worst
 
@@ -18,8 +18,8 @@ from douse.model.spectrum import plot, sndr, worst
 POINTS = (("tt", 27.0), ("tt", 125.0), ("ss", -40.0))
 # Finding R3: the swing is checked at ss, 1.14 V and 125 C
 SWING_POINT = ("ss", 125.0)
-# The pins allow up to 0.6 V peak differential, which is full scale
-LARGEST_INPUT = 1.0
+# The sweep runs on to full scale, past the pin table's largest input, to show where the states stop fitting
+SWEEP_TOP_DBFS = 0.0
 SWING_STEP_DB = 0.5
 
 
@@ -53,16 +53,25 @@ def figures(plan, effects, where, label):
     return rows, runs
 
 
+def judged_levels(spec, plan):
+    """The plan's amplitude and the pin table's largest input, in dBFS."""
+    low, high = 20 * math.log10(plan.amplitude), record.input_range(spec).largest_dbfs
+    if high < low:
+        raise ModelError(f"{spec.path}: the pin table's largest input, {high:g} dBFS, lies under the record's "
+                         f"amplitude, {low:.2f} dBFS")
+    return low, high
+
+
 def swing_check(spec, tables, plan, where=None):
-    """Largest states at the plan's amplitude and over input level up to full scale, with the output range
-    unbounded so that clipping cannot hide them. Returns (rows, range, misses)."""
+    """Largest states over input level from the plan's amplitude to full scale, with the output range unbounded so
+    that clipping cannot hide them. The plan's amplitude and the pin table's largest input are judged. Returns
+    (rows, range, misses)."""
+    judged = judged_levels(spec, plan)
     where = where or conditions(spec, tables, plan, *SWING_POINT)
     limit = where.ranges[0]
     effects = loop.Effects(range=False)
     rows = []
-    top = 20 * math.log10(LARGEST_INPUT)
-    levels = sorted({20 * math.log10(plan.amplitude), *np.arange(20 * math.log10(plan.amplitude), top, SWING_STEP_DB),
-                     top})
+    levels = sorted({*judged, *np.arange(judged[0], SWEEP_TOP_DBFS, SWING_STEP_DB), SWEEP_TOP_DBFS})
     for level in levels:
         for frequency in plan.tones_hz:
             index, u = loop.tone(plan, frequency, 10 ** (level / 20))
@@ -70,13 +79,33 @@ def swing_check(spec, tables, plan, where=None):
             rows.append({"level_dbfs": level, "tone_hz": index * plan.fs / plan.count, "y1_max_v": first,
                          "y2_max_v": second, "range_v": limit})
     frame = pd.DataFrame(rows)
+    return frame, limit, swing_misses(frame, limit, judged)
+
+
+def swing_misses(frame, limit, levels):
+    """Misses of the sweep's states at each judged level; a level the sweep did not run fails."""
     misses = []
-    for level in (20 * math.log10(plan.amplitude), top):
+    for level in levels:
         chosen = frame[np.isclose(frame.level_dbfs, level)]
+        if chosen.empty:
+            raise ModelError(f"the swing sweep has no row at {level:.1f} dBFS")
         states = {f"{state} at {level:.1f} dBFS, {tone:g} Hz": value for tone, first, second in
                   zip(chosen.tone_hz, chosen.y1_max_v, chosen.y2_max_v) for state, value in (("y1", first), ("y2", second))}
         misses += swing.check(states, limit)
-    return frame, limit, misses
+    return misses
+
+
+def overload_check(spec, tables, plan, where=None):
+    """Overload recovery of both loops at every point of the headroom check, each clipped at its point's range.
+    where may hold conditions already read, {(corner, temp): Conditions}. Returns (setting, cases, misses)."""
+    setting = overload.setting(spec)
+    plans = overload.loops(spec, plan)
+    where = where or {}
+    found = []
+    for corner, temp in swing.points(spec):
+        point = where.get((corner, temp)) or conditions(spec, tables, plan, corner, temp)
+        found += overload.cases(plans, point, setting, corner)
+    return setting, found, overload.judge(found, setting.limit)
 
 
 def fitting_level(frame):
@@ -192,6 +221,11 @@ def build(spec, out, tables_folder):
     frame.to_csv(out / "swing.csv", index=False, float_format="%.6g")
     _swing_figure(out / "swing.png", frame, limit)
 
+    # Overload
+    setting, found, overload_misses = overload_check(spec, tables, plan, where)
+    misses += [f"overload: {miss}" for miss in overload_misses]
+    pd.DataFrame([_case_row(case) for case in found]).to_csv(out / "overload.csv", index=False, float_format="%.6g")
+
     # Cascade
     if not isinstance(spec.section("model").get("cascade"), dict):
         raise ModelError(f"{spec.path}: no [model.cascade] table")
@@ -199,9 +233,42 @@ def build(spec, out, tables_folder):
     cascade.write(out, mode)
 
     seconds = benchmark(plan, where[POINTS[1]])
-    lines = _summary(plan, pd.DataFrame(rows), comparison, frame, limit, seconds, _cascade_summary(mode), misses)
+    lines = _summary(plan, pd.DataFrame(rows), comparison, frame, limit, seconds,
+                     _overload_summary(setting, found) + _cascade_summary(mode), misses)
     (out / "model.md").write_text("\n".join(lines) + "\n")
     return Report(out, misses, seconds)
+
+
+def _case_row(case):
+    return {"loop": case.loop, "corner": case.corner, "temp_c": case.temp, "range_v": case.range_v,
+            "level": case.level, "sign": case.sign, "tone_hz": case.tone_hz, "held_y1_v": case.held[0],
+            "held_y2_v": case.held[1], "envelope_y1_v": case.envelope[0], "envelope_y2_v": case.envelope[1],
+            "periods": case.periods if case.periods is not None else "never", "late": case.late}
+
+
+def _listed(words):
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def _overload_summary(setting, found):
+    chosen = overload.worst_cases(found)
+    names = list(dict.fromkeys(name for name, _ in chosen))
+    lines = ["## Overload recovery", "",
+             f"After {setting.hold} periods at {_listed([f'{level:.1f}' for level in setting.levels])} times full "
+             f"scale, with both states clipped at each point's OTA output range, the loop must be back in its "
+             f"normal states within {setting.limit} periods of the fall to the record's tones. Over the last "
+             f"{setting.stay} periods of each watch the states reached at most "
+             f"{max(case.late for case in found):.3f} of their envelope, against {1 + setting.margin:.2f}. Worst "
+             f"case of each level over {len({(case.corner, case.temp) for case in found})} points, both signs and "
+             f"the tones:", "",
+             "| loop | level | periods | point | range (V) | tone (Hz) | sign |", "| --- | --- | --- | --- | --- | --- | --- |"]
+    for name in names:
+        for level in setting.levels:
+            case = chosen[name, level]
+            lines.append(f"| {name} | {level:.1f} | {'never' if case.periods is None else case.periods} | "
+                         f"{case.corner}, {case.temp:g} C | {case.range_v:.3f} | {case.tone_hz:.2f} | "
+                         f"{'+' if case.sign > 0 else '-'} |")
+    return lines + [""]
 
 
 def _cascade_summary(mode):

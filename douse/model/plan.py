@@ -69,6 +69,27 @@ OTA_KEYS = ("dc_gain_db", "unity_mhz", "gm1_over_gm3", "slew_v_per_us", "white_n
             "noise_bandwidth_mhz")
 
 
+@dataclass(frozen=True)
+class InputRange:
+    """The input pins' range: the largest specified input in dBFS, the overload the loop must survive (of full
+    scale) and the periods it may take to recover."""
+
+    largest_dbfs: float
+    overload: float
+    recovery_periods: int
+
+
+def input_range(spec):
+    """The pin table's [pins.input]; a missing or garbled record raises ModelError."""
+    pins = table(str(spec.path), spec.table, "pins")
+    where = f"{spec.path} [pins.input]"
+    found = table(f"{spec.path} [pins]", pins, "input")
+    unknown(where, found, ("largest_dbfs", "overload", "recovery_periods"))
+    return InputRange(largest_dbfs=float(number(where, found, "largest_dbfs", low=-40, high=0)),
+                      overload=float(number(where, found, "overload", low=1, high=2)),
+                      recovery_periods=number(where, found, "recovery_periods", low=1, whole=True))
+
+
 def read_ota(where, record):
     unknown(where, record, OTA_KEYS)
     white = number(where, record, "white_nv_rthz", low=0) * 1e-9
@@ -110,7 +131,7 @@ def read(spec):
 
     model = table(where, spec.table, "model")
     unknown(f"{where} [model]", model, ("periods_log2", "seed", "amplitude", "tones_hz", "nonoverlap_ns",
-                                         "vcmi", "int1", "int2", "ota1", "ota2", "cascade", "g"))
+                                         "vcmi", "int1", "int2", "ota1", "ota2", "cascade", "overload", "g"))
     at = f"{where} [model]"
     periods = number(at, model, "periods_log2", low=10, high=22, whole=True)
     # No g is the plain loop, with both NTF zeros at DC

@@ -35,9 +35,7 @@ def _voltage(where, row, key):
     return float(value)
 
 
-def output_range(spec, corner, temp, ota=OTA):
-    """Range of an OTA's outputs at a point, from the headroom check's rows in the sizing record: M5 and M6 each
-    keep their saturation voltage plus the margin."""
+def _rows(spec, ota):
     sizing = spec.table.get("sizing")
     rows = sizing.get(ota, {}).get("points") if isinstance(sizing, dict) and isinstance(sizing.get(ota), dict) \
         else None
@@ -45,12 +43,23 @@ def output_range(spec, corner, temp, ota=OTA):
         raise ModelError(f"{spec.path}: no [[sizing.{ota}.points]] rows of the OTA's headroom check; write them "
                          f"with make sizing")
     where = f"{spec.path} [[sizing.{ota}.points]]"
-    found = []
     for row in rows:
         if not isinstance(row, dict) or any(key not in row for key in ROW_KEYS):
             raise ModelError(f"{where} row {row!r} lacks one of {', '.join(ROW_KEYS)}")
-        if row["corner"] == corner and math.isclose(_voltage(where, row, "temp"), temp):
-            found.append(row)
+    return where, rows
+
+
+def points(spec, ota=OTA):
+    """(corner, temp) of every row of an OTA's headroom check, in the record's order."""
+    where, rows = _rows(spec, ota)
+    return [(row["corner"], _voltage(where, row, "temp")) for row in rows]
+
+
+def output_range(spec, corner, temp, ota=OTA):
+    """Range of an OTA's outputs at a point, from the headroom check's rows in the sizing record: M5 and M6 each
+    keep their saturation voltage plus the margin."""
+    where, rows = _rows(spec, ota)
+    found = [row for row in rows if row["corner"] == corner and math.isclose(_voltage(where, row, "temp"), temp)]
     if len(found) != 1:
         raise ModelError(f"{where} holds {len(found)} rows for {corner}, {temp:g} C, not one")
     low, high = _voltage(where, found[0], "out_low"), _voltage(where, found[0], "out_high")
