@@ -11,8 +11,8 @@ How they are built
 
 Each process corner is one ngspice run (``douse.gmid.sweep``), so the kit's models are
 loaded once per corner, and the five corners run side by side on the available cores,
-one thread and one run folder each. The deck holds one transistor of every tabulated
-length and finger width (nf = 1), all sharing one gate source and one set of drain and
+one thread and one run folder each. The deck holds one transistor of every swept length
+and finger width (nf = 1), all sharing one gate source and one set of drain and
 body sources. For each temperature it steps the drain and body voltages with ``alter``
 and sweeps the gate with one ``dc`` analysis, saving every operating-point quantity of
 every device. It then runs one ``noise`` analysis per gate voltage at each drain voltage
@@ -20,6 +20,17 @@ with the body at the source, and reads each device's own channel thermal and fli
 contributions from ngspice's per-device noise summary. The source of every device returns
 through one 0 V source that a 1 ohm transresistance reads, so the output noise of each
 device is its drain-current noise.
+
+The kit's models are binned by length, and at a length on the edge between two bins
+ngspice takes the upper one. The bins need not meet there. Those of nfet_03v3_nvt do not
+meet at 0.6 um, where a 2 um finger at tt, 27 C, vgs = 0.6 V and vds = 0.3 V carries
+102.2 uA at L = 0.59999 um and 86.6 uA at 0.6 um. Over the five corners, the three finger
+widths and vgs from 0 to 0.6 V (27 C, vds = 0.3 V) its current falls by 13 % to 78 % at
+the edge, the most in weak inversion. We therefore read every device's bin edges from the
+lmin and lmax of its model cards in the kit and sweep each edge inside the device's lengths
+twice, on the edge and 1e-5 um under it. A length under an edge is then interpolated
+within the lower bin, and from the edge on within the upper one, as ngspice would simulate
+it. The lvt bins step by less than 2 % at their edges.
 
 .. list-table:: Grid of the worked example
    :header-rows: 1
@@ -30,6 +41,9 @@ device is its drain-current noise.
      - 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 um
    * - L, nfet_03v3_nvt
      - 0.5 to 0.9 um in 0.1 um steps (the kit models it up to 0.908 um only)
+   * - L, swept under a bin edge as well
+     - 0.49999, 0.99999, 1.99999, 3.99999 um (lvt devices), 1.49999 um (pfet_01v8_lvt),
+       0.59999 um (nfet_03v3_nvt)
    * - finger width
      - 1, 2, 4 um
    * - vgs
@@ -43,7 +57,8 @@ device is its drain-current noise.
    * - corner
      - tt, ss, ff, sf, fs
 
-Each corner's table is a pandas DataFrame in ``build/gmid/CORNER.pkl`` with 544,320 rows.
+Each corner's table is a pandas DataFrame in ``build/gmid/CORNER.pkl`` with 803,520 rows.
+The manifest records the bin edges of each device under ``grid``.
 ``manifest.json`` is written last and names every file with its row count and SHA-256,
 so a folder without it was never finished. A build that fails anywhere removes its own
 folder and any older one, so no stale table can be read as a result.
@@ -109,9 +124,10 @@ transistor is looked up by bias, by current or by gm/ID:
 vth, cgg per um and the noise densities per um at the given gm/ID, on the strong-inversion
 side of the gm/ID peak. Along the gate voltage and the drain voltage the tables are
 interpolated by monotone cubic (PCHIP) curves, on the logarithm of every quantity that is
-positive throughout, and between lengths on log L. Anything outside the tables (device,
-corner, temperature, finger width, L, any bias, a gm/ID above the device's peak or below
-the table) raises ``TableError`` with the range it does hold.
+positive throughout, and between swept lengths on log L, so never across a bin edge.
+Anything outside the tables (device, corner, temperature, finger width, L, any bias, a
+gm/ID above the device's peak or below the table) raises ``TableError`` with the range it
+does hold.
 
 The charts ``build/gmid/gmid_CORNER.png`` show gm/ID against current density, gm/gds and
 fT against gm/ID for every length at 27 C, vds = 0.6 V, vsb = 0 and 4 um fingers.
@@ -122,11 +138,13 @@ Accuracy
 ``tests/test_gmid_accuracy.py`` compares the tables with direct ngspice operating points of
 14 sizings (weak to strong inversion and triode, L on and between the tabulated lengths,
 every bias off the grid, one to ten fingers, body bias on each NMOS) at tt and sf, -40 C
-and 125 C, built as single fingers. A miss is counted as the gate-voltage step that would
+and 125 C, built as single fingers. It also places a 2 um finger of each device at every
+tabulated length and 10 nm under each one above the first, so a single wrong grid length
+fails it. A miss is counted as the gate-voltage step that would
 move the device as far, and the limit is 4 mV, under which a factor of 2 cannot hide (it is
-at least 15 mV even at gm/ID = 44 /V). The worst misses below come from the tables that
-the CI script built at commit ad470c2 on two cores, read by a scratch script (not
-committed) that repeats the test's comparisons.
+at least 15 mV even at gm/ID = 44 /V). The worst misses below come from tables built by
+``python -m douse gmid specs/dsm2.toml --out build/gmid --jobs 3`` with the bin edges swept,
+read by a scratch script (not committed) that repeats the test's comparisons.
 
 .. list-table:: Worst miss against the direct operating point
    :header-rows: 1
@@ -144,9 +162,13 @@ committed) that repeats the test's comparisons.
      - 0.9 mV (-1.2 %)
      - 0.9 mV (id +0.6 %)
    * - nfet_03v3_nvt
-     - 0.3 mV (+0.6 %)
+     - 0.9 mV (-0.4 %)
      - 2.5 mV (-0.3 %)
      - 0.6 mV (id -0.7 %)
+
+On a copy of the tables built before the bin edges were swept, the native finger at
+0.59 um fails at all four corner and temperature pairs, by up to 112.5 mV (id 22.2 % low
+at sf, 125 C), and every other case passes.
 
 With the nfet and pfet tables swapped (the fault ``swapped_gmid_tables``, applied to a copy
 by hand at commit 4197ddd) 55 of the 56 lvt cases miss, by 12.8 mV to 619 mV with a median of
@@ -239,14 +261,21 @@ native driver lowers the first-stage output so far that the NMOS load stack lose
 with its gate at its source the native M3 still carries 41 uA to 179 uA at 125 C. In the
 sampling gate it buys 0.72 V of overdrive at mid-rail but leaks 4.5 uA at sf, 125 C. The
 native device therefore goes nowhere in dsm2 for now. The same report shows that the lvt
-NMOS stack keeps only 38 mV at sf, 125 C, which the OTA sizing must widen.
+NMOS stack keeps only 38 mV at sf, 125 C, which the OTA sizing must widen. Every native
+size in the record sits on a tabulated length (0.5 or 0.9 um), so sweeping the bin edges
+left the report as it was: ``python -m douse gmid specs/dsm2.toml --out build/gmid --jobs 3``
+wrote ``native.md`` and ``native.csv`` byte for byte the same as the build before it, and
+no conclusion changed.
 
 Build time
 ----------
 
 In the CI run at commit ad470c2, on two cores, the five corners and the three mismatch
 fits took 63 s and the whole ``make gmid`` 124 s, with the plots, switch, leakage and
-native files taking the rest. ``python3 -m douse.gmid.benchmark specs/dsm2.toml`` times
+native files taking the rest. That run swept the 21 grid lengths only. The bin edges add
+10 more, and ``python -m douse gmid specs/dsm2.toml --out build/gmid --jobs 3`` on four
+cores shared with other work then took 103 s for the corners and mismatch fits and 128 s
+in all. ``python3 -m douse.gmid.benchmark specs/dsm2.toml`` times
 single points with a model load each and scales them to the same grid. Run at commit
 0474ead on two cores of its own, it measured 0.19 s for an operating point and 0.22 s
 with its noise analysis, so the 2,721,600 operating points of the grid (483,840 of them

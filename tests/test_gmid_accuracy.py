@@ -15,6 +15,10 @@ CASES = tomllib.loads((ROOT / "tests" / "cases" / "gmid_accuracy.toml").read_tex
 RUNS = [(corner, temp) for corner in CASES["corners"] for temp in CASES["temps"]]
 ROUND_TRIPS = [(case, index) for case in CASES["lookup"] for index in range(len(case["gm_id"]))]
 SIZE = ("device", "w", "nf", "l", "vgs", "vds", "vsb")
+TABULATED = specification.load(ROOT / "specs" / "dsm2.toml").section("gmid")["lengths"]
+UNDER_UM = 0.01
+LENGTHS = [(device, l) for device, lengths in TABULATED.items()
+           for l in sorted({*lengths, *(round(length - UNDER_UM, 6) for length in lengths[1:])})]
 
 # The tables hold single fingers, and the direct runs build each device from single fingers as the extracted
 # netlists do, so only interpolation is left: the worst case measured 2.5 mV (gm of a native device in strong
@@ -61,9 +65,16 @@ def deck(transistors, fingers=True):
     return "\n".join(lines) + "\n", probes
 
 
+def length_name(device, l):
+    return f"{device}_{l:g}".replace(".", "p")
+
+
 def operating_points(tables, corner, temp, folder):
-    """Direct op of every sizing and of every gm/ID round trip at one corner and temperature, in one deck."""
+    """Direct op of every sizing, length case and gm/ID round trip at one corner and temperature, in one deck."""
     transistors = {case["name"]: tuple(case[key] for key in SIZE) for case in CASES["sizing"]}
+    for device, l in LENGTHS:
+        case = CASES["lengths"][device]
+        transistors[length_name(device, l)] = (device, case["w"], 1, l, case["vgs"], case["vds"], 0.0)
     lookups = {}
     for case in CASES["lookup"]:
         for index, gm_id in enumerate(case["gm_id"]):
@@ -109,7 +120,16 @@ def test_cases_cover_every_device():
         if DEVICES[device]["polarity"] == "n":
             assert any(case["vsb"] > 0 for case in sizings), device
         assert sum(len(case["gm_id"]) for case in CASES["lookup"] if case["device"] == device) == 2, device
+        assert CASES["lengths"][device]["w"] in sweep.widths, device
     assert len(CASES["corners"]) == 2 and len(CASES["temps"]) == 2
+
+
+def test_length_cases_reach_every_tabulated_length_and_under_each():
+    for device, lengths in TABULATED.items():
+        cases = [l for name, l in LENGTHS if name == device]
+        assert set(lengths) <= set(cases), device
+        assert len(cases) == 2 * len(lengths) - 1, device
+        assert min(cases) == lengths[0] and max(cases) == lengths[-1], device
 
 
 # the measure of a miss
@@ -175,6 +195,22 @@ def test_tables_predict_the_device(tables, direct, corner, temp, case):
         f"the tables give id {predicted['id'] * case['nf']:.4g} A and gm {predicted['gm'] * case['nf']:.4g} S, "
         f"{misses['id']:.1f} and {misses['gm']:.1f} mV off the direct operating point "
         f"({found['id']:.4g} A, {found['gm']:.4g} S; limit {LIMIT_MV:g} mV)")
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("corner, temp", RUNS)
+@pytest.mark.parametrize("device, l", LENGTHS, ids=lambda value: f"{value:g}" if isinstance(value, float) else value)
+def test_tables_hold_every_length(tables, direct, corner, temp, device, l):
+    case = CASES["lengths"][device]
+    predicted = tables.at(device, corner, temp, case["w"], l, case["vgs"], case["vds"])
+    found = direct(corner, temp)[0][length_name(device, l)]
+    gm_id = found["gm"] / found["id"]
+    misses = {quantity: offset_mv(predicted[quantity], found[quantity], gm_id) for quantity in ("id", "gm")}
+    assert max(misses.values()) <= LIMIT_MV, (
+        f"{device} {case['w']:g}/{l:g} um at vgs {case['vgs']:g} V, vds {case['vds']:g} V, {corner}, {temp} C: the "
+        f"tables give id {predicted['id']:.4g} A and gm {predicted['gm']:.4g} S, {misses['id']:.1f} and "
+        f"{misses['gm']:.1f} mV off the direct operating point ({found['id']:.4g} A, {found['gm']:.4g} S; "
+        f"limit {LIMIT_MV:g} mV)")
 
 
 @pytest.mark.spice

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -8,9 +9,9 @@ import pytest
 from douse import spec as specification
 from douse.gmid import sweep
 from douse.gmid.build import build
-from douse.gmid.grid import GridError, grid
+from douse.gmid.grid import BELOW_EDGE, Grid, GridError, bin_edges, grid, join_cards, model_cards
 from douse.gmid.table import TableError, load
-from douse.kit import KitError
+from douse.kit import KitError, open_kit
 from douse.spice.raw import RawError, read
 from douse.spice.run import SpiceError, run
 
@@ -61,6 +62,91 @@ def test_grid_just_at_its_limits_passes(edited):
     assert found.widths == (0.42,)
 
 
+# model bin edges
+
+BINNED = """* two bins of a stand-in model
+.subckt sky130_fd_pr__nfet_01v8_lvt d g s b mult=1
+.param l = 1 w = 1
+Msky130_fd_pr__nfet_01v8_lvt d g s b demo_model l = {l} w = {w}
+.model demo_model.1 nmos
++ level = 54 lmin = 1E-6 lmax = 2E-6
+* a comment between continuation lines
++ wmin = 1E-6 wmax = 4E-6
+.model demo_model.2 nmos
++ level = 54 lmin = 5E-7 lmax = 1E-6 wmin = 1E-6
++ wmax = 4E-6
+.ends sky130_fd_pr__nfet_01v8_lvt
+.model other_model.1 nmos lmin = 3E-7 lmax = 5E-7
+"""
+
+
+def cards(text):
+    return join_cards(text.split("\n"))
+
+
+def test_bin_edges_are_the_lmin_and_lmax_of_the_bins():
+    assert bin_edges(cards(BINNED), "nfet_01v8_lvt") == (0.5, 1.0, 2.0)
+    first, second = BINNED.index(".model demo_model.1"), BINNED.index(".model demo_model.2")
+    end = BINNED.index(".ends")
+    swapped = BINNED[:first] + BINNED[second:end] + BINNED[first:second] + BINNED[end:]
+    assert bin_edges(cards(swapped), "nfet_01v8_lvt") == (0.5, 1.0, 2.0)
+
+
+def test_unbinned_model_has_no_edges_and_other_models_do_not_count():
+    text = BINNED.replace("lmin = 1E-6 lmax = 2E-6", "").replace("lmin = 5E-7 lmax = 1E-6", "")
+    assert bin_edges(cards(text), "nfet_01v8_lvt") == ()
+    text = BINNED.replace(".model demo_model.1 nmos", ".model other_model.2 nmos")
+    assert bin_edges(cards(text), "nfet_01v8_lvt") == (0.5, 1.0)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("sky130_fd_pr__nfet_01v8_lvt d g s b mult=1", "sky130_fd_pr__nfet_01v8_hvt d g s b mult=1", "no subcircuit"),
+    ("Msky130_fd_pr__nfet_01v8_lvt d g s b demo_model l = {l} w = {w}", "", "no subcircuit"),
+    ("demo_model l = {l}", "missing_model l = {l}", "no model card missing_model"),
+    ("lmin = 1E-6", "lmin = one", "lmin of model demo_model.1 is 'one', which is no number"),
+    ("lmax = 1E-6", "lmax = {l_edge}", "lmax of model demo_model.2 is '{l_edge}', which is no number"),
+    ("lmin = 5E-7", "lmin = 0", "lmin of model demo_model.2 is 0, which is no length"),
+])
+def test_garbled_model_library_fails(old, new, words):
+    assert old in BINNED
+    with pytest.raises(KitError, match=re.escape(words)):
+        bin_edges(cards(BINNED.replace(old, new, 1)), "nfet_01v8_lvt")
+
+
+def test_kit_native_device_changes_bin_at_0p6_um():
+    found = bin_edges(model_cards(open_kit(), ["tt", "sf"]), "nfet_03v3_nvt")
+    assert found == (0.5, 0.6, 0.908)
+
+
+def test_worked_example_sweeps_each_bin_edge_and_just_under_it():
+    found = grid(specification.load(ROOT / "specs" / "dsm2.toml"))
+    assert found.edges == {"nfet_01v8_lvt": (0.5, 1.0, 2.0, 4.0), "pfet_01v8_lvt": (0.5, 1.0, 1.5, 2.0, 4.0),
+                           "nfet_03v3_nvt": (0.6,)}
+    assert found.swept("nfet_03v3_nvt") == (0.5, 0.59999, 0.6, 0.7, 0.8, 0.9)
+
+
+@pytest.mark.parametrize("lengths, edges", [
+    ("[0.5, 1.0]", (1.0,)),  # 0.5 on the first length, 1.0 on the last, 2.0 past it
+    ("[0.49, 0.99]", (0.5,)),  # 0.5 just above the first length, 1.0 just past the last
+])
+def test_only_edges_inside_the_lengths_are_swept(edited, lengths, edges):
+    found = grid(edited(TINY, "nfet_01v8_lvt = [0.5, 1.0]", f"nfet_01v8_lvt = {lengths}"))
+    assert found.edges["nfet_01v8_lvt"] == edges
+
+
+@pytest.mark.parametrize("edge, swept", [
+    (1.0, (0.5, 1.0 - BELOW_EDGE, 1.0)),
+    (0.5 + 2 * BELOW_EDGE, (0.5, 0.5 + BELOW_EDGE, 0.5 + 2 * BELOW_EDGE, 1.0)),
+    # A point under an edge this close to the first length would lie on it, so the edge is swept alone.
+    (0.5 + BELOW_EDGE, (0.5, 0.5 + BELOW_EDGE, 1.0)),
+])
+def test_a_point_under_an_edge_stays_above_the_first_length(edge, swept):
+    stand_in = Grid({"nfet_01v8_lvt": (0.5, 1.0)}, (1.0,), 0.0, 0.1, 1.2, (0.0, 1.26), (0.0, 1.26), (27.0,), ("tt",),
+                    {"tt": 1.2}, {"nfet_01v8_lvt": (edge,)})
+    assert stand_in.swept("nfet_01v8_lvt") == pytest.approx(swept, abs=1e-12)
+    assert len(stand_in.devices()) == len(swept)
+
+
 def test_missing_grid_record_fails(tmp_path):
     path = tmp_path / "bare.toml"
     path.write_text(TINY.read_text().split("[gmid]")[0])
@@ -74,9 +160,11 @@ def test_deck_sweeps_each_bias_once_and_mirrors_the_pmos():
     found = grid(specification.load(TINY))
     text = sweep.deck(found)
     instances = [line for line in text.split("\n") if line.startswith("x")]
-    assert len(instances) == 4
+    # Both devices change model bin at 1 um, so each is swept there and just under it as well.
+    assert len(instances) == 6
     assert instances[0].startswith("x1 d g s b sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1")
-    assert instances[2].startswith("x3 dp gp s bp sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 nf=1")
+    assert instances[1].startswith("x2 d g s b sky130_fd_pr__nfet_01v8_lvt L=0.99999 W=1 nf=1")
+    assert instances[3].startswith("x4 dp gp s bp sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 nf=1")
     assert text.count("\ndc vg -0.075 1.275 0.075\n") == len(found.vds) * len(found.vsb) * len(found.temps)
     # Noise runs at every gate voltage of every drain voltage above zero, with the body at the source.
     analyses = len(found.noise_vds) * len(found.vgs) * len(found.temps)
@@ -93,7 +181,7 @@ def test_build_writes_a_whole_manifest_and_no_partial_folder(built):
     assert (built.parent / "gmid-runs" / "ss" / "run.sp").is_file()
     assert not list((built.parent / "gmid-runs").glob("*/*.raw"))
     frame = load(built).frame("ss")
-    assert len(frame) == 4 * 3 * 2 * 19 and list(frame.columns) == list(sweep.COLUMNS)
+    assert len(frame) == 6 * 3 * 2 * 19 and list(frame.columns) == list(sweep.COLUMNS)
 
 
 def test_noise_only_where_the_body_is_at_the_source(built):
@@ -134,7 +222,7 @@ def test_short_raw_file_fails_the_corner(tmp_path):
     found = grid(specification.load(TINY))
     folder = tmp_path / "tt"
     run(sweep.deck(found), folder, corner="tt", temp=27)
-    assert len(sweep.table(found, folder)) == 4 * 3 * 2 * 19
+    assert len(sweep.table(found, folder)) == 6 * 3 * 2 * 19
     data = (folder / "noise0.raw").read_bytes()
     (folder / "noise0.raw").write_bytes(data[: len(data) // 2])
     with pytest.raises(SpiceError, match="cut short|analyses"):
@@ -202,9 +290,11 @@ def test_raw_reader_reads_the_ungarbled_header_and_refuses_a_missing_file(tmp_pa
 
 
 def test_tables_interpolate_between_lengths_on_log_length(built):
+    # 1 um is a bin edge of nfet_01v8_lvt, so the interval from 0.5 um ends at the length swept just under it.
     tables = load(built)
-    short, long = (tables.at("nfet_01v8_lvt", "tt", 27, 1.0, length, 0.825, 0.6)["id"] for length in (0.5, 1.0))
-    middle = tables.at("nfet_01v8_lvt", "tt", 27, 1.0, math.sqrt(0.5), 0.825, 0.6)["id"]
+    top = 1.0 - BELOW_EDGE
+    short, long = (tables.at("nfet_01v8_lvt", "tt", 27, 1.0, length, 0.825, 0.6)["id"] for length in (0.5, top))
+    middle = tables.at("nfet_01v8_lvt", "tt", 27, 1.0, math.sqrt(0.5 * top), 0.825, 0.6)["id"]
     assert middle == pytest.approx(math.sqrt(short * long), rel=1e-9)
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from douse.gmid.table import MANIFEST, TableError, load
+from douse.gmid.table import MANIFEST, Tables, TableError, load
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "gmid"
@@ -60,6 +60,36 @@ def test_bias_at_the_edge_of_the_table_is_read(tables, changes):
 
 def test_noise_is_read_with_the_body_at_the_source(tables):
     assert at(tables, noise=True)["sid_white"] > 0
+
+
+# model bin edges
+
+NATIVE = dict(device="nfet_03v3_nvt", vgs=0.6, vds=0.3)
+
+
+def test_length_under_a_bin_edge_reads_the_lower_bin(tables):
+    # The kit's native bins meet at 0.6 um with the current 15 % apart there, so the table steps as ngspice does.
+    under, edge = (at(tables, **NATIVE, l=l)["id"] for l in (0.59999, 0.6))
+    assert edge < 0.9 * under
+    assert under < at(tables, **NATIVE, l=0.59)["id"] < 1.05 * under
+    assert at(tables, **NATIVE, l=0.6 + 1e-9)["id"] == pytest.approx(edge, rel=1e-6)
+
+
+def test_table_without_a_grid_length_is_refused(tables):
+    frame = tables.frame("tt")
+    kept = frame[~((frame.device == "nfet_03v3_nvt") & (frame.l == 0.7))]
+    cut = Tables(TABLES, tables.manifest, frames={"tt": kept})
+    with pytest.raises(TableError, match="holds no nfet_03v3_nvt at L = 0.7 um, 27 C, W = 2 um"):
+        at(cut, **NATIVE, l=0.75)
+    assert at(cut, l=1.2)["id"] == at(tables, l=1.2)["id"]
+
+
+def test_table_missing_a_row_under_an_edge_is_refused(tables):
+    frame = tables.frame("tt")
+    row = frame.index[(frame.device == "nfet_03v3_nvt") & (frame.l == 0.59999) & (frame.w == 2) & (frame.temp == 27)][0]
+    cut = Tables(TABLES, tables.manifest, frames={"tt": frame.drop(index=row)})
+    with pytest.raises(TableError, match="holds .* rows for nfet_03v3_nvt at 27 C and W = 2 um, not"):
+        at(cut, **NATIVE, l=0.55)
 
 
 # outside the table

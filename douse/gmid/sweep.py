@@ -34,7 +34,7 @@ def deck(grid):
     for index, (device, length, width) in enumerate(devices):
         d, g, b = ("d", "g", "b") if DEVICES[device]["polarity"] == "n" else ("dp", "gp", "bp")
         ad, as_, pd_, ps = Mos("sweep", device, d, g, "s", b, width, length).junctions()
-        lines.append(f"{_instance(index)} {d} {g} s {b} {model_name(device)} L={length:g} W={width:g} nf=1 "
+        lines.append(f"{_instance(index)} {d} {g} s {b} {model_name(device)} L={length:.9g} W={width:g} nf=1 "
                      f"ad={ad:.4g} as={as_:.4g} pd={pd_:.4g} ps={ps:.4g}")
 
     lines += [".control", "set filetype=binary", "set appendwrite"]

@@ -97,17 +97,23 @@ class Tables:
             frame = self.frame(corner)
             rows = frame[(frame.device == device) & np.isclose(frame.temp, temp) & np.isclose(frame.w, w)]
             rows = rows.sort_values(["l", "vds", "vsb", "vgs"])
-            shape = (len(lengths), len(self.grid["vds"]), len(self.grid["vsb"]), len(self.grid["vgs"]))
+            # The length axis is every length swept, which adds a point just under each model bin edge to the grid's.
+            swept = np.unique(rows["l"].to_numpy(dtype=float))
+            if missing := [length for length in lengths if not np.isclose(swept, length, rtol=0, atol=1e-9).any()]:
+                listed = ", ".join(f"{length:g}" for length in missing)
+                raise TableError(f"the {corner} table holds no {device} at L = {listed} um, {temp:g} C, W = {w:g} um")
+            shape = (len(swept), len(self.grid["vds"]), len(self.grid["vsb"]), len(self.grid["vgs"]))
             if len(rows) != math.prod(shape):
                 raise TableError(f"the {corner} table holds {len(rows)} rows for {device} at {temp:g} C and "
                                  f"W = {w:g} um, not {math.prod(shape)}")
-            self._cubes[key] = {name: rows[name].to_numpy(dtype=float).reshape(shape) for name in DC + NOISE}
+            cube = {name: rows[name].to_numpy(dtype=float).reshape(shape) for name in DC + NOISE}
+            self._cubes[key] = {"l": swept, **cube}
         return self._cubes[key]
 
     def _curves(self, device, corner, temp, w, l, vds, vsb, names):
         """Each quantity on the gate-voltage grid at the asked L, vds and vsb."""
         cube = self._cube(device, corner, temp, w)
-        lengths = self.grid["lengths"][device]
+        lengths = cube["l"]
         low, high = _bracket(lengths, l, f"L of {device}")
         share_l = (math.log(l) - math.log(lengths[low])) / (math.log(lengths[high]) - math.log(lengths[low]))
         vsb_points = self.grid["vsb"]

@@ -148,6 +148,23 @@ vgs = 0.211
 vds = 0.61
 vsb = 0.34
 
+# Every tabulated length of each device and the length 10 nm under each one above the first, at one finger width
+# and bias. A length under a tabulated one is read between two grid lengths, so a wrong grid length fails there too.
+[lengths.nfet_01v8_lvt]
+w = 2
+vgs = 0.512
+vds = 0.43
+
+[lengths.pfet_01v8_lvt]
+w = 2
+vgs = 0.562
+vds = 0.43
+
+[lengths.nfet_03v3_nvt]
+w = 2
+vgs = 0.312
+vds = 0.43
+
 # gm/ID round trips: two gm/ID values per device
 [[lookup]]
 name = "n_round"
