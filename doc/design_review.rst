@@ -33,8 +33,8 @@ First review
        whose loops on M6 and M7 do not restore. The bench ota_startup runs the
        switched-capacitor loops of ``dsm2_ota1`` from a power-up at all 15 points on the
        schematic (rows ota1_startup_out and ota1_startup_o1): both common modes lie
-       within 16.6 mV of their targets after 20 periods and settle within 20 mV in at
-       most 9.5 periods (``signoff run signoff/dsm2.toml --only spec``). Planned:
+       within 16.7 mV of their targets after 20 periods and settle within 20 mV in at
+       most 10.0 periods (``signoff run signoff/dsm2.toml --only spec``). Planned:
        common-mode probe in ota_loop (row int1_cm_phase_margin) and the same rows after
        extraction (``douse:cell:dsm2_ota1``).
    * - R2

@@ -101,9 +101,18 @@ ngspice. Without ``wnflag`` ngspice picks the model bin by the whole W, and the 
 threshold shift reads the whole W as well. At ss, 27 C, vgs = vds = 0.6 V an nfet_01v8_lvt
 of 8 fingers of 1/0.35 um carries 47 % more current per finger as one instance than as
 single fingers, and 4 fingers of 1/0.35 um as one instance stop ngspice with a fatal model
-check. The netlist writer still writes such instances, so this stands in
-``signoff/pending`` (douse:netlist:finger-instances) with its failing case in the accuracy
-test.
+check. The netlist writer therefore writes a device of nf fingers as nf instances of
+W = w and nf = 1, named NAME_0 to NAME_{nf - 1} (XMIN1_0 to XMIN1_3 for the comparator's
+input device), so that the schematic holds the device that extraction gives.
+
+Each finger carries its own junction areas and perimeters, as Magic extracts them from our
+rows. A strip at an end of the diffusion (0.285 um from gate to edge) belongs to its one
+finger, and a strip between two gates (0.28 um) is split between them, half of its area and
+half of its perimeter each. A device records which of its end strips it shares with a
+neighbour, such as the comparator's input pair between its dummies and the clock
+generator's NOR gates. The clock generator's inverters also share their supply strips in
+pairs, which the netlist leaves out because a strip at its body's potential carries no
+junction charge or current.
 
 Lookup
 ------

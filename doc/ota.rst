@@ -250,7 +250,7 @@ writes what they give into ``[sizing.ota1.feedback]``:
 The refresh capacitors are large against the sense capacitors so that they slew the
 control nodes quickly at power-up. With 8 um sense and 6 um refresh capacitors on the
 first stage the outputs were still 52 mV off VCM after 20 periods at fs, 125 C, and
-with 4 um and 12 um the worst is 16.6 mV (ota_startup below). The sizing refuses a switch
+with 4 um and 12 um the worst is 16.7 mV (ota_startup below). The sizing refuses a switch
 that cannot settle its refresh capacitor to 0.1 % within a phase at ss, -40 C, 1.14 V,
 where its resistance is highest over the levels it passes (466.8 kOhm, 954 ns against the
 1913 ns of a phase less 40 ns of non-overlap). The pole-zero model below carries both
@@ -407,16 +407,18 @@ once M4 took a fixed gate, and the fit failed.
      - Fit of ngspice's AC response (MHz)
      - Ratio
    * - modified cascode
-     - 23.14
-     - 25.85
+     - 23.23
+     - 25.92
      - 1.12
    * - plain cascode
-     - 16.06
-     - 15.82
+     - 16.12
+     - 15.88
      - 0.99
 
 The modified cascode's pair lies 1.63 times higher than the plain one's, against 1.44
-times in the model.
+times in the model. The fit is of the netlists written one instance per finger. The
+table of gm and currents above was made from the netlists written one instance per
+device and was not run again after that change.
 
 Benches
 -------
@@ -483,64 +485,68 @@ ota1_startup_o1 hold these figures, with the stretch row ota1_noise_stretch. The
      - 69.4
      - 1.39
      - 99.7
-     - 3.63
+     - 3.61
      - 5.0
      - 1.5
      - 7.0
    * - ss, -40 C, 1.14 V
-     - 70.5
+     - 70.6
      - 1.22
      - 101
      - 3.62
-     - 8.8
-     - 7.9
+     - 8.9
+     - 8.0
      - 6.0
    * - ss, 125 C, 1.14 V
-     - 65.3
+     - 65.5
      - 1.05
      - 101
      - 4.07
-     - 4.3
+     - 4.2
      - 0.7
      - 7.0
    * - ff, 125 C, 1.26 V
-     - 64.9
+     - 64.8
      - 1.44
      - 102
      - 3.96
-     - 16.6
-     - 11.1
-     - 9.5
+     - 16.7
+     - 11.2
+     - 10.0
    * - fs, 125 C
-     - 64.8
-     - 1.22
+     - 64.5
+     - 1.23
      - 103
-     - 3.99
-     - 14.0
-     - 11.5
+     - 3.98
+     - 15.2
+     - 11.8
      - 9.0
 
-Over the 15 points the DC gain lies from 64.8 dB (fs, 125 C) to 70.7 dB, against the
-60 dB of ota1_dc_gain, the phase margin of the open OTA from 97.9 deg to 103 deg, and
+Over the 15 points the DC gain lies from 64.5 dB (fs, 125 C) to 70.6 dB, against the
+60 dB of ota1_dc_gain, the phase margin of the open OTA from 98.0 deg to 102.7 deg, and
 the noise from 3.53 uVrms to 4.07 uVrms, against the 10 uVrms of the stretch row. Both
-common modes settle within 20 mV in at most 9.5 periods (ff, 125 C). The first-stage
+common modes settle within 20 mV in at most 10.0 periods (ff, 125 C). These figures
+come from the netlists written one instance per finger (``signoff run
+signoff/dsm2.toml``, at the commit that made that change); written as one instance per
+device the worst DC gain was 64.8 dB and the longest settling 9.5 periods. The first-stage
 outputs spike by up to 30 mV for about 100 ns after a switch edge, where the refresh
 capacitors share their charge, which ota_startup prints and does not judge. After a
 signoff run, ``python -m douse.benches.plots`` draws every point's start-up in
 ``build/ota/startup.png`` and every point's noise density in ``build/ota/noise.png``.
 
 pz_compare fails at every point, because ngspice's ``.pz`` gives up on the cell as it
-gives up on the cores (``douse:proof:pz-compare``). The bench fails the run rather than
+gives up on the cores, or, on the netlists written one instance per finger, searches
+for minutes, so a ``.pz`` run past 60 s is taken as failed (``douse:proof:pz-compare``). The bench fails the run rather than
 print a pair. The fit of the cores' AC response above stands in at tt, 27 C.
 
 The noise bench was compared at tt, 27 C with two other figures (``pytest -s
 tests/test_ota_noise.py``). The hand sum of ``douse.ota.noise`` adds the white and
 flicker densities of M1, M4 and M7 from the tables, referred to the input through gm1
-and taken over both halves, and gives 3.63 uVrms against the bench's 3.63 uVrms. Its
+and taken over both halves, and gives 3.63 uVrms against the bench's 3.61 uVrms. Its
 parts differ more than its total: it puts 2.4e-12 V2 of white noise on M4 where ngspice
 gives 1.2e-12 V2, because the stack read as one long device has twice the white noise of
 the sixteen devices. The budget booked 4.02 uVrms at the OTA input at 125 C (its white
 density over the band plus its flicker share, which the record keeps referred to the
 integrator's input), and the bench gives 4.01 uVrms at tt, 125 C and 4.07 uVrms at ss,
-125 C. At tt, 27 C the white floor is 48.5 nV/sqrt(Hz) and the flicker corner 1.1 kHz,
+125 C. At tt, 27 C the white floor is 48.1 nV/sqrt(Hz) and the flicker corner 1.1 kHz,
 which the sndr bench will take as its noise sources.

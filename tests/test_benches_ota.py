@@ -306,7 +306,7 @@ def test_setup_reads_the_row_of_the_point(spec):
 
 @pytest.mark.parametrize("old, new, where", [
     ("vbp2 = 0.27241\n", "", ("tt", -40, 1.2)),
-    ("vbn3 = 0.89234", "vbn3 = -0.89234", ("tt", -40, 1.2)),
+    ("vbn3 = 0.89235", "vbn3 = -0.89235", ("tt", -40, 1.2)),
     ('corner = "tt"\ntemp = 27', 'corner = "tt"\ntemp = 28', ("tt", 27, 1.2)),
 ], ids=["no_vbp2", "negative_vbn3", "no_row"])
 def test_setup_without_its_row_or_value_fails(edited, old, new, where):
@@ -318,7 +318,7 @@ def test_replica_of_a_stack_is_diode_connected_and_fed_from_ground(spec):
     m7 = point.setup(spec, "tt", 27, 1.2).devices["M7"]
     lines = point.replica(m7, "vbp7")
     assert lines[0].startswith("Xvbp7_replica_1 vbp7 vbp7 vbp7_replica_1 vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 "
-                               "ad=1.16 as=1.16 pd=8.58 ps=8.58")
+                               "ad=1.14 as=1.14 pd=8.57 ps=8.57")
     assert lines[m7.series - 1].startswith(f"Xvbp7_replica_{m7.series} vbp7_replica_{m7.series - 1} vbp7 vdd vdd ")
     assert lines[-1] == f"Ivbp7_replica vbp7 0 {m7.current:.6g}"
     assert point.replica(point.setup(spec, "tt", 27, 1.2).devices["M5"], "vo1")[-1].startswith("Ivo1_replica vdd vo1 ")
@@ -331,7 +331,7 @@ def test_plain_run_places_the_plain_cell(spec, netlists, tmp_path):
                          found.plain_cell, {"cmfb1_held": 0.35, "cmfb2_held": 0.65})
     placed = [line for line in text.split("\n") if line.startswith("xdut ")]
     assert len(placed) == 1 and placed[0].split()[-1] == "dsm2_ota1_plain"
-    assert ".param cmfb1_held=0.35" in text and ".param vbp2=0.38108" in text
+    assert ".param cmfb1_held=0.35" in text and ".param vbp2=0.38107" in text
 
 
 def test_deck_without_its_instance_fails(spec, netlists, tmp_path):

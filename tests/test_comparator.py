@@ -140,20 +140,24 @@ def test_netlist_has_every_port_and_device(spec):
     assert subckt[1] == "dsm2_cmp"
     assert subckt[2].split() == comparator.PORTS
     names = re.findall(r"(?m)^X(\S+) ", text)
-    assert names == [one.name for one in cell.devices]
-    assert {"MTAIL", "MIN1", "MIN2", "MDUM1", "MDUM2", "MLN1", "MLN2", "MLP1", "MLP2", "MPRE1", "MPRE2",
-            "MPRE3", "MPRE4", "MINV1P", "MINV1N", "MINV2P", "MINV2N"} <= set(names)
+    assert names == [name for one in cell.devices for name in one.names()]
+    assert {"MTAIL", "MIN1_0", "MIN1_3", "MIN2_0", "MIN2_3", "MDUM1", "MDUM2", "MLN1", "MLN2", "MLP1", "MLP2",
+            "MPRE1", "MPRE2", "MPRE3", "MPRE4", "MINV1P", "MINV1N", "MINV2P", "MINV2N"} <= set(names)
     assert text.rstrip().endswith(".ends dsm2_cmp")
 
 
-def test_netlist_gives_whole_width_and_fingers(spec):
+def test_netlist_gives_each_input_finger_as_an_instance(spec):
     cell, text = written(spec)
     w, l, nf = comparator.sizes(spec)["input"]
-    line = re.search(r"(?m)^XMIN1 x1 INP tail VSS sky130_fd_pr__nfet_01v8_lvt (.*)$", text)[1]
-    given = dict(word.split("=") for word in line.split())
-    assert float(given["W"]) == pytest.approx(w * nf)
-    assert float(given["L"]) == pytest.approx(l)
-    assert int(given["nf"]) == nf
+    lines = re.findall(r"(?m)^XMIN1_\d+ x1 INP tail VSS sky130_fd_pr__nfet_01v8_lvt (.*)$", text)
+    assert len(lines) == nf
+    for line in lines:
+        given = dict(word.split("=") for word in line.split())
+        assert float(given["W"]) == pytest.approx(w)
+        assert float(given["L"]) == pytest.approx(l)
+        assert int(given["nf"]) == 1
+        # Every strip of the pair lies between two gates, as the common-centroid row draws it
+        assert float(given["ad"]) == float(given["as"]) == pytest.approx(w * netlist.INNER_STRIP_UM / 2, abs=1e-4)
 
 
 def test_dummies_are_single_fingers_tied_to_the_tail(spec):

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from douse import spec as specification
-from douse.circuits.netlist import Mos
+from douse.circuits.netlist import Mos, cards
 from douse.gmid.grid import grid
 from douse.kit import DEVICES, model_name
 from douse.spice.run import run
@@ -20,8 +20,8 @@ UNDER_UM = 0.01
 LENGTHS = [(device, l) for device, lengths in TABULATED.items()
            for l in sorted({*lengths, *(round(length - UNDER_UM, 6) for length in lengths[1:])})]
 
-# The tables hold single fingers, and the direct runs build each device from single fingers as the extracted
-# netlists do, so only interpolation is left: the worst case measured 2.5 mV (gm of a native device in strong
+# The tables hold single fingers, and the direct runs build each device from single fingers as the netlist writer
+# and extraction do, so only interpolation is left: the worst case measured 2.5 mV (gm of a native device in strong
 # inversion, 0.3 %), and every id and gm lay within 2 %. A factor of 2 is at least 15 mV even at 44 /V, the highest
 # gm/ID of these devices.
 LIMIT_MV = 4.0
@@ -38,11 +38,12 @@ def probe(name, device):
     return f"@m.x{name}.m{model_name(device)}"
 
 
-def deck(transistors, fingers=True):
+def deck(transistors, form="written"):
     """One operating point of every transistor, each with its own bias sources and its source at ground.
 
-    With fingers, a device of nf fingers is nf transistors of one finger each, as the extracted netlists hold it;
-    without, it is one instance with W = nf w and nf, as the netlist writer puts it.
+    form "written" puts each device as the netlist writer's cards. "fingers" puts nf transistors of W = w and
+    nf = 1, written here, as extraction gives them. "instance" puts one instance of W = nf w with nf fingers, as
+    the writer did before it wrote fingers.
     """
     lines = ["gm/ID accuracy: direct operating points"]
     probes = {}
@@ -52,12 +53,20 @@ def deck(transistors, fingers=True):
         lines += [f"vg_{name} g_{name} 0 dc {sign * vgs:.9g}",
                   f"vd_{name} d_{name} 0 dc {sign * vds:.9g}",
                   f"vb_{name} b_{name} 0 dc {-sign * vsb:.9g}"]
-        parts = [(f"{name}_{finger}", 1) for finger in range(nf)] if fingers else [(name, nf)]
-        for part, count in parts:
-            ad, as_, pd, ps = Mos(part, device, "d", "g", "0", "b", w, l, count).junctions()
-            lines.append(f"x{part} d_{name} g_{name} 0 b_{name} {model_name(device)} L={l:g} W={w * count:g} "
-                         f"nf={count} ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g}")
-        probes[name] = [probe(part, device) for part, _ in parts]
+        terminals = f"d_{name} g_{name} 0 b_{name} {model_name(device)}"
+        if form == "written":
+            one = Mos(name, device, f"d_{name}", f"g_{name}", "0", f"b_{name}", w, l, nf)
+            lines += cards(one)
+            parts = one.names()
+        elif form == "fingers":
+            parts = [f"{name}_f{finger}" for finger in range(nf)]
+            lines += [f"x{part} {terminals} L={l:g} W={w:g} nf=1" for part in parts]
+        elif form == "instance":
+            parts = [name]
+            lines.append(f"x{name} {terminals} L={l:g} W={w * nf:g} nf={nf}")
+        else:
+            raise ValueError(f"unknown form {form!r}")
+        probes[name] = [probe(part, device) for part in parts]
     printed = [f"{each}[{quantity}]" for group in probes.values() for each in group for quantity in ("id", "gm")]
     lines += [".control", "op"]
     lines += ["print " + " ".join(printed[start:start + 8]) for start in range(0, len(printed), 8)]
@@ -86,8 +95,8 @@ def operating_points(tables, corner, temp, folder):
     return simulate(transistors, folder, corner, temp), lookups
 
 
-def simulate(transistors, folder, corner, temp, fingers=True):
-    text, probes = deck(transistors, fingers)
+def simulate(transistors, folder, corner, temp, form="written"):
+    text, probes = deck(transistors, form)
     figures = run(text, folder, corner=corner, temp=temp, want=[f"{each}[id]" for group in probes.values() for each in group])
     return {name: {quantity: sum(figures[f"{each}[{quantity}]".lower()] for each in group) for quantity in ("id", "gm")}
             for name, group in probes.items()}
@@ -160,23 +169,26 @@ def test_a_value_that_is_not_positive_never_passes(predicted, direct, gm_id):
     assert offset_mv(predicted, direct, gm_id) == math.inf
 
 
-def test_deck_mirrors_the_pmos_and_sizes_the_junctions():
+def test_deck_mirrors_the_pmos_and_takes_the_written_cards():
     sizes = {"a": ("nfet_01v8_lvt", 2, 4, 0.6, 0.5, 0.4, 0.2), "b": ("pfet_01v8_lvt", 1, 3, 1.0, 0.6, 0.3, 0.1)}
     text, probes = deck(sizes)
     lines = text.split("\n")
     assert "vg_a g_a 0 dc 0.5" in lines and "vd_a d_a 0 dc 0.4" in lines and "vb_a b_a 0 dc -0.2" in lines
     assert "vg_b g_b 0 dc -0.6" in lines and "vd_b d_b 0 dc -0.3" in lines and "vb_b b_b 0 dc 0.1" in lines
-    ad, as_, pd, ps = Mos("a", "nfet_01v8_lvt", "d", "g", "s", "b", 2, 0.6, 1).junctions()
-    for finger in range(4):
-        assert (f"xa_{finger} d_a g_a 0 b_a sky130_fd_pr__nfet_01v8_lvt L=0.6 W=2 nf=1 "
-                f"ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g}") in lines
+    written = cards(Mos("a", "nfet_01v8_lvt", "d_a", "g_a", "0", "b_a", 2, 0.6, 4))
+    assert len(written) == 4 and all(line in lines for line in written)
     assert probes["b"] == [f"@m.xb_{finger}.msky130_fd_pr__pfet_01v8_lvt" for finger in range(3)]
 
-    text, probes = deck(sizes, fingers=False)
-    ad, as_, pd, ps = Mos("a", "nfet_01v8_lvt", "d", "g", "s", "b", 2, 0.6, 4).junctions()
-    assert (f"xa d_a g_a 0 b_a sky130_fd_pr__nfet_01v8_lvt L=0.6 W=8 nf=4 "
-            f"ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g}") in text.split("\n")
+    text, probes = deck(sizes, "fingers")
+    for finger in range(4):
+        assert f"xa_f{finger} d_a g_a 0 b_a sky130_fd_pr__nfet_01v8_lvt L=0.6 W=2 nf=1" in text.split("\n")
+    assert probes["b"] == [f"@m.xb_f{finger}.msky130_fd_pr__pfet_01v8_lvt" for finger in range(3)]
+
+    text, probes = deck(sizes, "instance")
+    assert "xa d_a g_a 0 b_a sky130_fd_pr__nfet_01v8_lvt L=0.6 W=8 nf=4" in text.split("\n")
     assert probes == {"a": ["@m.xa.msky130_fd_pr__nfet_01v8_lvt"], "b": ["@m.xb.msky130_fd_pr__pfet_01v8_lvt"]}
+    with pytest.raises(ValueError, match="unknown form"):
+        deck(sizes, "merged")
 
 
 # tables against the direct operating point
@@ -232,16 +244,28 @@ def test_gm_id_lookup_round_trip(direct, corner, temp, case, index):
         f"{misses['id']:.1f} mV off the direct operating point (limit {LIMIT_MV:g} mV)")
 
 
-# One instance of W = nf w against its nf fingers. ngspice picks the model bin of a multi-finger instance by its whole
-# W, unless wnflag is set, and the kit's threshold shift reads the whole W as well, so the instance that the netlist
-# writer puts in a schematic is not the device that extraction gives.
+# The writer's cards against nf fingers written here, as extraction gives them. Both must be the same device in
+# ngspice, model bin and threshold shift included.
 @pytest.mark.spice
-@pytest.mark.xfail(strict=True, reason="listed miss douse:netlist:finger-instances in signoff/pending")
 @pytest.mark.parametrize("corner", ["ss", "sf"])
-def test_one_instance_matches_its_fingers(tmp_path, corner):
+def test_written_cards_match_the_fingers(tmp_path, corner):
     transistors = {case["name"]: tuple(case[key] for key in SIZE) for case in CASES["sizing"] if case["nf"] > 1}
-    fingers = simulate(transistors, tmp_path / "fingers", corner, 27)
-    instances = simulate(transistors, tmp_path / "instances", corner, 27, fingers=False)
-    misses = {name: offset_mv(instances[name]["id"], fingers[name]["id"], fingers[name]["gm"] / fingers[name]["id"])
+    fingers = simulate(transistors, tmp_path / "fingers", corner, 27, "fingers")
+    written = simulate(transistors, tmp_path / "written", corner, 27, "written")
+    misses = {name: offset_mv(written[name]["id"], fingers[name]["id"], fingers[name]["gm"] / fingers[name]["id"])
               for name in transistors}
     assert max(misses.values()) <= LIMIT_MV, {name: round(miss, 1) for name, miss in misses.items()}
+
+
+# One instance of W = nf w is another device: ngspice picks the model bin of a multi-finger instance by its whole W,
+# unless wnflag is set, and the kit's threshold shift reads the whole W as well. Over these sizings at 27 C it missed
+# the fingers by up to 6.6 mV at ss and 8.2 mV at sf, which is why the writer puts each finger on its own.
+@pytest.mark.spice
+@pytest.mark.parametrize("corner", ["ss", "sf"])
+def test_one_instance_of_the_whole_width_is_another_device(tmp_path, corner):
+    transistors = {case["name"]: tuple(case[key] for key in SIZE) for case in CASES["sizing"] if case["nf"] > 1}
+    fingers = simulate(transistors, tmp_path / "fingers", corner, 27, "fingers")
+    instances = simulate(transistors, tmp_path / "instances", corner, 27, "instance")
+    misses = {name: offset_mv(instances[name]["id"], fingers[name]["id"], fingers[name]["gm"] / fingers[name]["id"])
+              for name in transistors}
+    assert max(misses.values()) > LIMIT_MV, {name: round(miss, 1) for name, miss in misses.items()}

@@ -159,12 +159,12 @@ def test_missing_grid_record_fails(tmp_path):
 def test_deck_sweeps_each_bias_once_and_mirrors_the_pmos():
     found = grid(specification.load(TINY))
     text = sweep.deck(found)
-    instances = [line for line in text.split("\n") if line.startswith("x")]
+    instances = [line for line in text.split("\n") if line.startswith("X")]
     # Both devices change model bin at 1 um, so each is swept there and just under it as well.
     assert len(instances) == 6
-    assert instances[0].startswith("x1 d g s b sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1")
-    assert instances[1].startswith("x2 d g s b sky130_fd_pr__nfet_01v8_lvt L=0.99999 W=1 nf=1")
-    assert instances[3].startswith("x4 dp gp s bp sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 nf=1")
+    assert instances[0].startswith("X1 d g s b sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1")
+    assert instances[1].startswith("X2 d g s b sky130_fd_pr__nfet_01v8_lvt L=0.99999 W=1 nf=1")
+    assert instances[3].startswith("X4 dp gp s bp sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 nf=1")
     assert text.count("\ndc vg -0.075 1.275 0.075\n") == len(found.vds) * len(found.vsb) * len(found.temps)
     # Noise runs at every gate voltage of every drain voltage above zero, with the body at the source.
     analyses = len(found.noise_vds) * len(found.vgs) * len(found.temps)

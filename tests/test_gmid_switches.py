@@ -9,12 +9,11 @@ import pandas as pd
 import pytest
 
 from douse import spec as specification
-from douse.circuits.netlist import Mos
+from douse.circuits.netlist import Mos, cards
 from douse.gmid.switches import (NMOS, PMOS, Gate, Peak, SwitchError, curve, gates, largest, leakage, peak, resistance,
                                  supply, worst_leakage, worst_peak, worst_resistance, write)
 from douse.gmid.sweep import COLUMNS
 from douse.gmid.table import MANIFEST, TableError, digest, load
-from douse.kit import model_name
 from douse.spec import SpecError
 from douse.spice.run import run
 
@@ -26,9 +25,9 @@ PNG = b"\x89PNG\r\n\x1a\n"
 # With its NMOS and PMOS sizes exchanged the minimum gate reads about half the resistance at this point (148 against
 # 290 kOhm from the tables), and a factor of two is off by 50 % or 100 %, so 10 % catches both.
 RESISTANCE_TOLERANCE = 0.10
-# The kit reads about 3 % less per um for three fingers than for the single finger that is tabulated, even with no
-# junctions. 10 % still catches another corner (fs leaks 1.7 times as much), a 2 um finger (25 % more per um) and a
-# figure taken per um of the whole width.
+# Three fingers written as the netlist writer writes them read within 1e-5 of the single finger that is tabulated
+# (as one instance of 12 um with nf = 3 they read 2.7 % less). 10 % still catches another corner (fs leaks 1.7 times
+# as much), a 2 um finger (25 % more per um) and a figure taken per um of the whole width.
 LEAKAGE_TOLERANCE = 0.10
 
 
@@ -42,9 +41,7 @@ def named(spec, name):
 
 
 def card(name, device, d, g, s, b, w, l, nf):
-    ad, as_, pd_, ps = Mos(name, device, d, g, s, b, w, l, nf).junctions()
-    return (f"x{name} {d} {g} {s} {b} {model_name(device)} L={l:g} W={w * nf:g} nf={nf} "
-            f"ad={ad:.4g} as={as_:.4g} pd={pd_:.4g} ps={ps:.4g}")
+    return "\n".join(cards(Mos(name, device, d, g, s, b, w, l, nf)))
 
 
 # Synthetic tables

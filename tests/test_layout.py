@@ -1,5 +1,7 @@
 import copy
 import json
+from collections import defaultdict
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as kdb
@@ -9,7 +11,7 @@ from douse import spec as specification
 from douse.circuits import clkgen as clkgen_circuit
 from douse.circuits.clkgen import clkgen
 from douse.circuits.comparator import comparator
-from douse.circuits.netlist import NetlistError
+from douse.circuits.netlist import END_STRIP_UM, INNER_STRIP_UM, NetlistError
 from douse.kit import KitError
 from douse.layout import clkgen as clk_layout
 from douse.layout import comparator as cmp_layout
@@ -378,6 +380,56 @@ def test_strip_of_two_shares_their_common_net():
         clk_layout.element([cell.device("MDL11N"), cell.device("MPA1N")], "sky130")
     with pytest.raises(LayoutError, match="share no drain or source"):
         clk_layout.element([cell.device("MNA1PB"), cell.device("MNO1PB")], "sky130")
+
+
+# junctions against the drawn strips
+
+def drawn_strips(plan):
+    """{net: [area um2, perimeter um]} of every source and drain strip that plan draws."""
+    found = defaultdict(lambda: [0.0, 0.0])
+    for row in plan.stack:
+        for element, _ in getattr(row, "placed", []):
+            if isinstance(element, prim.FingerRow):
+                for index, net in enumerate(element.columns):
+                    width = prim.END_COLUMN if index in (0, element.fingers) else element.column
+                    found[net][0] += element.w * width * 1e-6
+                    found[net][1] += 2 * (element.w + width) * 1e-3
+    return found
+
+
+def written_strips(cell):
+    found = defaultdict(lambda: [0.0, 0.0])
+    for one in cell.devices:
+        for _, ad, as_, pd, ps in one.fingers():
+            found[one.d][0] += ad
+            found[one.d][1] += pd
+            found[one.s][0] += as_
+            found[one.s][1] += ps
+    return found
+
+
+# The clock generator draws pairs of inverters on one strip with their supply column shared, which its netlist
+# does not know. A strip at its body's potential carries no junction charge or current, so the rails are left out.
+@pytest.mark.parametrize("name", ["comparator", "clock generator"])
+def test_written_junctions_are_the_drawn_strips(spec, name, clock_plan):
+    cell, plan = (comparator(spec), cmp_layout.build(spec)) if name == "comparator" else (clkgen(spec), clock_plan)
+    drawn, written = drawn_strips(plan), written_strips(cell)
+    signals = sorted(set(drawn) - {"VDD", "VSS"})
+    assert signals == sorted(set(written) - {"VDD", "VSS"})
+    for net in signals:
+        assert drawn[net] == pytest.approx(written[net], rel=1e-9), net
+    if name == "comparator":
+        for net in ("VDD", "VSS"):
+            assert drawn[net] == pytest.approx(written[net], rel=1e-9), net
+
+
+def test_a_missed_shared_strip_shows_on_its_net(spec, clock_plan):
+    cell = clkgen(spec)
+    one = cell.device("MNA1NA")
+    cell.devices = [replace(one, shared=()) if other is one else other for other in cell.devices]
+    drawn, written = drawn_strips(clock_plan), written_strips(cell)
+    assert one.d == "a1"
+    assert written["a1"][0] - drawn["a1"][0] == pytest.approx(one.w * (END_STRIP_UM - INNER_STRIP_UM / 2), rel=1e-9)
 
 
 # pictures

@@ -10,7 +10,7 @@ from douse.spice.run import SpiceError, body, header, problems, run, section, va
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "cmp_offset.sp"
 CASES = ROOT / "tests" / "cases"
-PROBED = ("xmin1", "xmin2", "xmln1", "xmln2")
+PROBED = ("xmin1_0", "xmin2_0", "xmln1", "xmln2")
 PRINT_DRAW = "print " + " ".join(f"@m.xdut.{name}.msky130_fd_pr__nfet_01v8_lvt[delvto]" for name in PROBED)
 
 # Each pass starts from a fresh operating point, decides once at -50 mV and then once at the trial level, which is
@@ -72,10 +72,10 @@ def sample(figures):
 
 # search against bisection
 
-# Seed 3 flips at +1.4 mV and seed 4 at -4.2 mV, so a search that moved the wrong way or read DOUT inverted would
-# miss at least one of them.
+# With one mismatch draw per finger, seeds 3 and 4 flip at +4.7 mV and +6.5 mV and seed 7 at -4.2 mV, so a search
+# that moved the wrong way or read DOUT inverted would miss at least one of them.
 @pytest.mark.spice
-@pytest.mark.parametrize("seed, sign", [(3, 1), (4, -1)])
+@pytest.mark.parametrize("seed, sign", [(3, 1), (4, 1), (7, -1)])
 def test_search_agrees_with_bisection(netlist, tmp_path, seed, sign):
     search = run(BENCH, tmp_path / "search", seed=seed, netlists=[netlist], extra=[".control", PRINT_DRAW, ".endc"],
                  want=["offset_mv", "t_decide_ns", "i_static_ua"])

@@ -7,8 +7,7 @@ import pytest
 
 from douse import spec as specification
 from douse.benches import noise as bench
-from douse.circuits.netlist import Mos
-from douse.kit import model_name
+from douse.circuits.netlist import Mos, cards
 from douse.model.integrator import BOLTZMANN
 from douse.ota import noise
 from douse.ota.errors import OtaError
@@ -274,8 +273,8 @@ def test_hand_sum_on_the_tables_at_tt(tables):
     ('M5 = {device = "nfet_01v8_lvt"', 'M9 = {device = "nfet_01v8_lvt"', "has no M5"),
     ('nf = 32, series = 1', 'nf = 0, series = 1', "nf must be a whole number"),
     ('l = 4, nf = 5, series = 16', 'l = 4, nf = 5, series = 1.5', "series must be a whole number"),
-    ('current_ua = 0.939, body = "rail"', 'current_ua = -0.939, body = "rail"', "current_ua must be a positive"),
-    ('current_ua = 1.878, body = "rail"', 'current_ua = 1.878, body = "well"', "body must be one of"),
+    ('current_ua = 0.93908, body = "rail"', 'current_ua = -0.93908, body = "rail"', "current_ua must be a positive"),
+    ('current_ua = 1.8782, body = "rail"', 'current_ua = 1.8782, body = "well"', "body must be one of"),
 ])
 def test_garbled_sizing_record_fails(edited, old, new, words):
     with pytest.raises(OtaError, match=words):
@@ -363,11 +362,8 @@ def replicas(spec):
         rail = "vdd" if entry["device"].startswith("pfet") else "0"
         nodes = [node] + [f"{node}_{index}" for index in range(1, entry["series"])] + [rail]
         for index in range(entry["series"]):
-            mos = Mos(f"R{role}_{index + 1}", entry["device"], nodes[index], node, nodes[index + 1], rail,
-                      entry["w"], entry["l"], entry["nf"])
-            ad, as_, pd, ps = mos.junctions()
-            lines.append(f"X{mos.name} {mos.d} {mos.g} {mos.s} {mos.b} {model_name(mos.device)} L={mos.l:g} "
-                         f"W={mos.total_w:g} nf={mos.nf} ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g}")
+            lines += cards(Mos(f"R{role}_{index + 1}", entry["device"], nodes[index], node, nodes[index + 1], rail,
+                               entry["w"], entry["l"], entry["nf"]))
         current = entry["current_ua"] * 1e-6
         lines.append(f"I{role} {node} 0 {current:.6g}" if rail == "vdd" else f"I{role} vdd {node} {current:.6g}")
     return lines

@@ -233,11 +233,15 @@ def test_instances_are_named_as_the_netlist_writer_names_them(spec, record):
     names = {device.name for device in ota.core(spec, record.name).devices}
     for role in record.devices:
         assert record.instance(role)[1:].upper() in {name.upper() for name in names}
-    assert record.probe("M1", "gm") == "@m.xota.xm1a.msky130_fd_pr__pfet_01v8_lvt[gm]"
+    fingers = record.devices["M1"].nf
+    assert fingers > 1
+    assert record.probes("M1", "gm") == [f"@m.xota.xm1a_{index}.msky130_fd_pr__pfet_01v8_lvt[gm]"
+                                         for index in range(fingers)]
+    assert record.probes("M5", "id") == ["@m.xota.xm5a.msky130_fd_pr__nfet_01v8_lvt[id]"]
 
 
 @pytest.mark.parametrize("old, new", [("open_unity_mhz = ", "open_unity_ghz = "),
-                                      ("plain_pair_mhz = 16.056", "plain_pair_mhz = -16.056"),
+                                      ("plain_pair_mhz = 16.121", "plain_pair_mhz = -16.121"),
                                       ("load_integrate_pf = ", "load_integrate_nf = "),
                                       ('[[sizing.ota1.points]]\ncorner = "tt"\ntemp = 27',
                                        '[[sizing.ota1.points]]\ncorner = "tt"\ntemp = 28')])
@@ -262,9 +266,10 @@ def test_bench_drives_every_bias_port_and_closes_both_loops_with_gain(record):
     assert f"IREPLICA vdd replica {record.devices['M5'].current:.6g}" in lines
     m5 = record.devices["M5"]
     assert any(line.startswith(f"XREPLICA_1 replica replica vss vss sky130_fd_pr__{m5.device} L={m5.l:g} "
-                               f"W={m5.w * m5.nf:g} nf={m5.nf} ") for line in lines)
+                               f"W={m5.w:g} nf=1 ") for line in lines)
     assert any("bench only" in line for line in lines)
-    assert len(probes) == len(record.devices) + len(proof.GM_ROLES)
+    fingers = {role: device.nf for role, device in record.devices.items()}
+    assert len(probes) == sum(fingers.values()) + sum(fingers[role] for role in proof.GM_ROLES)
 
 
 @pytest.mark.parametrize("gain", [0.0, -100.0, math.nan])

@@ -31,8 +31,8 @@ def fake_run(coefficient, calls=None):
         assert (corner, temp) == ("tt", 27)
         if calls is not None:
             calls.append(seed)
-        sizes = re.findall(r"^xg(\d+)_0 .* L=(\S+) W=(\S+) nf=1$", deck, re.M)
-        count = len(re.findall(r"^xg0_\d+ ", deck, re.M))
+        sizes = re.findall(r"^Xg(\d+)_0 .* L=(\S+) W=(\S+) nf=1 ", deck, re.M)
+        count = len(re.findall(r"^Xg0_\d+ ", deck, re.M))
         figures = {}
         for size, l, w in sizes:
             sigma = coefficient / math.sqrt(float(w) * float(l))
@@ -99,19 +99,19 @@ def test_mismatch_deck_names_every_device():
 
 def test_nmos_deck_feeds_a_plain_diode():
     text = mismatch.deck(((1.0, 0.5),), 3, "nfet_01v8_lvt")
-    assert "ig0_1 0 g0_1 0.4u\nxg0_1 g0_1 g0_1 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1\n" in text
+    assert "ig0_1 0 g0_1 0.4u\nXg0_1 g0_1 g0_1 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 " in text
 
 
 def test_pmos_deck_draws_current_out_of_the_node():
     text = mismatch.deck(((2.0, 1.0),), 3, "pfet_01v8_lvt")
-    assert "ig0_2 g0_2 0 0.4u\nxg0_2 g0_2 g0_2 0 0 sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1\n" in text
+    assert "ig0_2 g0_2 0 0.4u\nXg0_2 g0_2 g0_2 0 0 sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 " in text
     assert "nfet" not in text
 
 
 def test_native_deck_holds_the_gate_below_the_drain():
     text = mismatch.deck(((1.0, 0.5),), 3, "nfet_03v3_nvt")
     assert ("ig0_0 0 dg0_0 0.4u\nvg0_0 dg0_0 g0_0 1\n"
-            "xg0_0 dg0_0 g0_0 0 0 sky130_fd_pr__nfet_03v3_nvt L=0.5 W=1 nf=1\n") in text
+            "Xg0_0 dg0_0 g0_0 0 0 sky130_fd_pr__nfet_03v3_nvt L=0.5 W=1 nf=1 ") in text
 
 
 # refusals ahead of ngspice

@@ -30,6 +30,9 @@ END_SHARE = 1e-6
 
 # ngspice time-out of one run, s, far above the longest run seen
 TIMEOUT = 300
+# ngspice's .pz on the cells written one instance per finger either gives up by its own trial count or searches for
+# many minutes, and no run has found the pair either way, so a .pz run past this is taken as failed
+PZ_TIMEOUT = 60
 
 
 @dataclass(frozen=True)
@@ -47,9 +50,9 @@ def _log(folder):
     return path.read_text()
 
 
-def _run(deck, point, setup, folder, netlists, cell=None, parameters=None):
+def _run(deck, point, setup, folder, netlists, cell=None, parameters=None, timeout=TIMEOUT):
     text = compose(deck, point, setup, netlists, cell, parameters)
-    return execute(text, folder, TIMEOUT)
+    return execute(text, folder, timeout)
 
 
 def _nodes(printed, names, where):
@@ -129,7 +132,7 @@ def pz_compare(point, setup, plain_netlist, deck=BENCHES / "pz_compare.sp", loop
                                  ("plain", setup.plain_cell, [plain_netlist])):
         folder = point.folder / form
         try:
-            printed = _run(deck, point, setup, folder, netlists, cell, held)
+            printed = _run(deck, point, setup, folder, netlists, cell, held, PZ_TIMEOUT)
             nodes[form] = _nodes(printed, NODES, f"pz_compare ({form})")
             proof.landed({node: loop.nodes[node] for node in NODES}, nodes[form])
             pairs[form] = pair_of(_log(folder))

@@ -6,8 +6,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from douse.circuits.netlist import Mos
-from douse.kit import model_name
+from douse.circuits.netlist import Mos, cards
 from douse.ota.errors import OtaError
 from douse.ota.proof import devices, record_number, record_table
 from douse.spice.run import body, header
@@ -169,11 +168,8 @@ def replica(device, node):
     lines = []
     for index in range(device.series):
         source = nodes[index + 1]
-        mos = Mos(f"{name}_{index + 1}", device.device, nodes[index], node, source,
-                  rail if device.body == "rail" else source, device.w, device.l, device.nf)
-        ad, as_, pd, ps = mos.junctions()
-        lines.append(f"X{mos.name} {mos.d} {mos.g} {mos.s} {mos.b} {model_name(mos.device)} L={mos.l:g} "
-                     f"W={mos.total_w:g} nf={mos.nf} ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g}")
+        lines += cards(Mos(f"{name}_{index + 1}", device.device, nodes[index], node, source,
+                           rail if device.body == "rail" else source, device.w, device.l, device.nf))
     current = f"{device.current:.6g}"
     lines.append(f"I{name} {node} 0 {current}" if polarity == "p" else f"I{name} vdd {node} {current}")
     return lines

@@ -12,8 +12,8 @@ import numpy as np
 import pandas as pd
 
 from douse.budget.allocate import BudgetError
-from douse.circuits.netlist import Mos
-from douse.kit import DEVICES, model_name
+from douse.circuits.netlist import Mos, cards
+from douse.kit import DEVICES
 from douse.spice.raw import RawError, read
 from douse.spice.run import SpiceError, execute, header
 
@@ -65,10 +65,7 @@ def _lines(group):
     nodes = [d] + [f"n{index}" for index in range(1, group.series)] + ["s"]
     lines = []
     for index in range(group.series):
-        mos = Mos(f"x{index + 1}", group.device, nodes[index], g, nodes[index + 1], "s", group.w, group.l)
-        ad, as_, pd_, ps = mos.junctions()
-        lines.append(f"x{index + 1} {nodes[index]} {g} {nodes[index + 1]} s {model_name(group.device)} "
-                     f"L={group.l:g} W={group.w:g} nf=1 ad={ad:.4g} as={as_:.4g} pd={pd_:.4g} ps={ps:.4g}")
+        lines += cards(Mos(f"{index + 1}", group.device, nodes[index], g, nodes[index + 1], "s", group.w, group.l))
     return lines
 
 

@@ -53,10 +53,11 @@ class _Builder:
     def nor(self, name, a, b, y, group="nor"):
         size = self.sizes[group]
         stack = f"{name.lower()}_s"
-        self.devices += [Mos(f"M{name}NA", N, y, a, "VSS", "VSS", size["n_w"], size["n_l"]),
-                         Mos(f"M{name}NB", N, y, b, "VSS", "VSS", size["n_w"], size["n_l"]),
-                         Mos(f"M{name}PA", P, stack, a, "VDD", "VDD", size["p_w"], size["p_l"]),
-                         Mos(f"M{name}PB", P, y, b, stack, "VDD", size["p_w"], size["p_l"])]
+        # Each pair is drawn on one strip, the NMOS sharing y and the PMOS the node between them
+        self.devices += [Mos(f"M{name}NA", N, y, a, "VSS", "VSS", size["n_w"], size["n_l"], shared=("d",)),
+                         Mos(f"M{name}NB", N, y, b, "VSS", "VSS", size["n_w"], size["n_l"], shared=("d",)),
+                         Mos(f"M{name}PA", P, stack, a, "VDD", "VDD", size["p_w"], size["p_l"], shared=("d",)),
+                         Mos(f"M{name}PB", P, y, b, stack, "VDD", size["p_w"], size["p_l"], shared=("s",))]
 
     def line(self, name, a, y, count):
         nodes = [a] + [f"{name.lower()}_{index}" for index in range(1, count)] + [y]

@@ -43,18 +43,20 @@ def comparator(spec):
     size = sizes(spec)
     n, p = "nfet_01v8_lvt", "pfet_01v8_lvt"
 
-    def mos(name, device, d, g, s, group, dummy=False):
+    def mos(name, device, d, g, s, group, dummy=False, shared=()):
         w, l, nf = size[group]
         b = "VSS" if device == n else "VDD"
-        return Mos(name, device, d, g, s, b, w, l, 1 if dummy else nf, group, dummy)
+        return Mos(name, device, d, g, s, b, w, l, 1 if dummy else nf, group, dummy, shared)
 
     devices = [
         # latch front end
         mos("MTAIL", n, "tail", "CLK", "VSS", "tail"),
-        mos("MIN1", n, "x1", "INP", "tail", "input"),
-        mos("MIN2", n, "x2", "INN", "tail", "input"),
-        mos("MDUM1", n, "tail", "tail", "tail", "input", dummy=True),
-        mos("MDUM2", n, "tail", "tail", "tail", "input", dummy=True),
+        # The pair's row is dummy A A B B B B A A dummy, so every source strip of the pair lies between two gates
+        # and each dummy shares one strip with the pair.
+        mos("MIN1", n, "x1", "INP", "tail", "input", shared=("s",)),
+        mos("MIN2", n, "x2", "INN", "tail", "input", shared=("s",)),
+        mos("MDUM1", n, "tail", "tail", "tail", "input", dummy=True, shared=("d",)),
+        mos("MDUM2", n, "tail", "tail", "tail", "input", dummy=True, shared=("d",)),
         mos("MLN1", n, "outn", "outp", "x1", "latch_n"),
         mos("MLN2", n, "outp", "outn", "x2", "latch_n"),
         mos("MLP1", p, "outn", "outp", "VDD", "latch_p"),

@@ -4,6 +4,7 @@ import argparse
 import math
 from pathlib import Path
 
+from douse.circuits.netlist import Mos, cards
 from douse.kit import DEVICES, least_length, model_name
 from douse.spice.run import SpiceError, run
 
@@ -63,7 +64,6 @@ def check(device, sizes, count):
 
 def deck(sizes=SIZES, count=COUNT, device=DEVICE):
     check(device, sizes, count)
-    model = model_name(device)
     lift = LIFT_V.get(device, 0)
     lines = [f"{device} threshold mismatch, {count} devices of each size"]
     for size, (w, l) in enumerate(sizes):
@@ -80,7 +80,7 @@ def deck(sizes=SIZES, count=COUNT, device=DEVICE):
                 lines.append(f"v{node} {drain} {node} {lift:g}")
             else:
                 lines.append(f"i{node} 0 {node} {current}")
-            lines.append(f"x{node} {drain} {node} 0 0 {model} L={l:g} W={w:g} nf=1")
+            lines += cards(Mos(node, device, drain, node, "0", "0", w, l))
     lines += [".control", "op"]
     nodes = [f"v(g{size}_{index})" for size in range(len(sizes)) for index in range(count)]
     lines += ["print " + " ".join(nodes[start:start + 20]) for start in range(0, len(nodes), 20)]

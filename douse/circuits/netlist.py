@@ -6,8 +6,10 @@ from douse.kit import DEVICES, LOGIC_PMOS_MIN_L, KitError, least_length, model_n
 
 # Sides of a cap_mim_m3_1 square between the kit's rules capm.1 and capm.6, um
 CAP_SIDE = (1.0, 20.0)
-# Contacted diffusion length beside a gate, for junction areas and perimeters
-DIFFUSION_UM = 0.29
+# Contacted diffusion strips as our rows draw them (END_COLUMN and INNER_COLUMN in douse.layout.primitives), um
+END_STRIP_UM = 0.285
+INNER_STRIP_UM = 0.28
+TERMINALS = ("d", "s")
 
 
 class NetlistError(Exception):
@@ -16,7 +18,9 @@ class NetlistError(Exception):
 
 @dataclass(frozen=True)
 class Mos:
-    """One kit transistor. w is the width of one finger in um, so the device is w * nf wide."""
+    """One kit transistor of nf fingers, each w um wide, drawn as our rows draw them: one strip of diffusion with
+    sources and drains alternating from a source at the left end. shared names the terminals ("d", "s") whose strip
+    at an end of the device is shared with a neighbouring device in the same diffusion."""
 
     name: str
     device: str
@@ -29,20 +33,51 @@ class Mos:
     nf: int = 1
     group: str = ""
     dummy: bool = False
+    shared: tuple = ()
 
     @property
     def polarity(self):
         return DEVICES[self.device]["polarity"]
 
-    @property
-    def total_w(self):
-        return self.w * self.nf
+    def names(self):
+        return finger_names(self.name, self.nf)
 
-    def junctions(self):
-        """ad, as, pd, ps for fingers with shared diffusion, the drain taking the inner strips."""
-        drains, sources = (self.nf + 1) // 2, self.nf // 2 + 1
-        return (drains * self.w * DIFFUSION_UM, sources * self.w * DIFFUSION_UM,
-                2 * drains * (self.w + DIFFUSION_UM), 2 * sources * (self.w + DIFFUSION_UM))
+    def fingers(self):
+        """(name, ad, as, pd, ps) of each finger, as Magic extracts them from the drawn strips.
+
+        A strip at an end of the diffusion belongs to its one finger. A strip between two gates is split between
+        them, half of its area and half of its perimeter each.
+        """
+        right = "s" if self.nf % 2 == 0 else "d"
+        between = {0: "s" in self.shared, self.nf: right in self.shared}
+
+        def strip(column):
+            if between.get(column, True):
+                return self.w * INNER_STRIP_UM / 2, self.w + INNER_STRIP_UM
+            return self.w * END_STRIP_UM, 2 * (self.w + END_STRIP_UM)
+
+        found = []
+        for index, name in enumerate(self.names()):
+            source, drain = (index, index + 1) if index % 2 == 0 else (index + 1, index)
+            (ad, pd), (as_, ps) = strip(drain), strip(source)
+            found.append((name, ad, as_, pd, ps))
+        return found
+
+
+def finger_names(name, nf):
+    """The instance name of each finger: the device's own for one finger, else NAME_0 to NAME_{nf - 1}."""
+    return [name] if nf == 1 else [f"{name}_{index}" for index in range(nf)]
+
+
+def cards(one):
+    """The SPICE cards of a Mos, one instance of nf = 1 for each finger as extraction gives it.
+
+    ngspice bins an instance on its whole W, and the kit's threshold shift reads the whole W too, so one instance
+    of nf fingers is not the device that the layout holds.
+    """
+    model = model_name(one.device)
+    return [f"X{name} {one.d} {one.g} {one.s} {one.b} {model} L={one.l:.9g} W={one.w:.9g} nf=1 "
+            f"ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g}" for name, ad, as_, pd, ps in one.fingers()]
 
 
 @dataclass(frozen=True)
@@ -93,6 +128,9 @@ def check(subckt, off_pmos=()):
     names = [one.name for one in subckt.devices]
     if len(set(names)) != len(names):
         raise NetlistError(f"{subckt.name}: device names repeat")
+    instances = [name for one in subckt.devices for name in (one.names() if isinstance(one, Mos) else [one.name])]
+    if repeated := sorted({name for name in instances if instances.count(name) > 1}):
+        raise NetlistError(f"{subckt.name}: instance names {', '.join(repeated)} repeat among the fingers")
     for one in subckt.devices:
         if isinstance(one, Instance):
             if len(one.nets) != len(one.cell.ports):
@@ -115,6 +153,8 @@ def check(subckt, off_pmos=()):
             raise NetlistError(f"{subckt.name}/{one.name}: W = {one.w} um is under the minimum {limits['min_w']} um")
         if not isinstance(one.nf, int) or isinstance(one.nf, bool) or one.nf < 1:
             raise NetlistError(f"{subckt.name}/{one.name}: nf must be a whole number of at least 1")
+        if not isinstance(one.shared, tuple) or not set(one.shared) <= set(TERMINALS):
+            raise NetlistError(f"{subckt.name}/{one.name}: shared names terminals d and s, not {one.shared!r}")
         if one.name in off_pmos and one.polarity != "p":
             raise NetlistError(f"{subckt.name}/{one.name}: listed as an off PMOS but is {one.device}")
         if one.name in off_pmos and one.l < LOGIC_PMOS_MIN_L - 1e-9:
@@ -155,9 +195,6 @@ def _cards(subckt):
         if isinstance(one, Capacitor):
             lines.append(f"X{one.name} {one.a} {one.b} sky130_fd_pr__{one.device} W={one.w:g} L={one.l:g}")
             continue
-        # The kit's models take W as the whole width and bin on W / nf.
-        ad, as_, pd, ps = one.junctions()
-        lines.append(f"X{one.name} {one.d} {one.g} {one.s} {one.b} {model_name(one.device)} L={one.l:g} W={one.total_w:g} nf={one.nf} "
-                     f"ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g}")
+        lines += cards(one)
     lines.append(f".ends {subckt.name}")
     return lines

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from douse import spec as specification
-from douse.circuits.netlist import Mos
+from douse.circuits.netlist import Mos, cards
 from douse.gmid.grid import FREQUENCIES, grid as read_grid
 from douse.kit import DEVICES, model_name
 from douse.spice.run import run
@@ -25,10 +25,8 @@ def points(grid):
 def deck(device, length, width, vgs, vds, vsb, noise):
     polarity = DEVICES[device]["polarity"]
     sign = 1 if polarity == "n" else -1
-    ad, as_, pd_, ps = Mos("point", device, "d", "g", "s", "b", width, length).junctions()
     lines = ["one point", f"vg g 0 dc {sign * vgs:g} ac 1", f"vd d 0 dc {sign * vds:g}", f"vb b 0 dc {-sign * vsb:g}",
-             "vs s 0 dc 0", "hsense out 0 vs 1",
-             f"x1 d g s b {model_name(device)} L={length:g} W={width:g} nf=1 ad={ad:.4g} as={as_:.4g} pd={pd_:.4g} ps={ps:.4g}",
+             "vs s 0 dc 0", "hsense out 0 vs 1", *cards(Mos("1", device, "d", "g", "s", "b", width, length)),
              ".control", "op", f"print @m.x1.m{model_name(device)}[id]"]
     if noise:
         lines += [f"noise v(out) vg lin {len(FREQUENCIES)} {FREQUENCIES[0]:g} {FREQUENCIES[-1]:g} 1"]

@@ -3,7 +3,7 @@
 import numpy as np
 import pandas as pd
 
-from douse.circuits.netlist import Mos
+from douse.circuits.netlist import Mos, cards
 from douse.gmid.grid import FREQUENCIES
 from douse.kit import DEVICES, model_name
 from douse.spice.raw import RawError, read
@@ -33,9 +33,7 @@ def deck(grid):
              "egate gp 0 g 0 -1", "edrain dp 0 d 0 -1", "ebody bp 0 b 0 -1"]
     for index, (device, length, width) in enumerate(devices):
         d, g, b = ("d", "g", "b") if DEVICES[device]["polarity"] == "n" else ("dp", "gp", "bp")
-        ad, as_, pd_, ps = Mos("sweep", device, d, g, "s", b, width, length).junctions()
-        lines.append(f"{_instance(index)} {d} {g} s {b} {model_name(device)} L={length:.9g} W={width:g} nf=1 "
-                     f"ad={ad:.4g} as={as_:.4g} pd={pd_:.4g} ps={ps:.4g}")
+        lines += cards(Mos(str(index + 1), device, d, g, "s", b, width, length))
 
     lines += [".control", "set filetype=binary", "set appendwrite"]
     probes = [f"{_probe(index, device)}[{name}]" for index, (device, _, _) in enumerate(devices) for name in PARAMETERS]

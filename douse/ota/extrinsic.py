@@ -4,7 +4,7 @@ cgd are the intrinsic charges only. One ngspice operating point holds every devi
 import math
 from dataclasses import dataclass
 
-from douse.circuits.netlist import Mos
+from douse.circuits.netlist import Mos, cards
 from douse.kit import DEVICES, model_name
 from douse.ota.errors import OtaError
 from douse.spice.run import SpiceError, run
@@ -24,22 +24,20 @@ class Extrinsic:
 
 
 def deck(sizing, point):
+    """The deck and, for each role, its probes: one list for each of NAMES, with a probe for each finger."""
     lines = [f"overlap and junction capacitances of {sizing.name} at {point.label}"]
-    probes = []
+    probes = {}
     for index, (role, device) in enumerate(sizing.devices.items()):
         bias = point.devices[role]
-        mos = Mos(role, device.device, "d", "g", "s", "b", device.w, device.l, device.nf)
-        ad, as_, pd_, ps = mos.junctions()
+        mos = Mos(role, device.device, f"d{index}", f"g{index}", "0", f"b{index}", device.w, device.l, device.nf)
         sign = 1 if DEVICES[device.device]["polarity"] == "n" else -1
         # A stack's drain-side device sees about the stack's gate drive across a drain voltage of its own
         drain = bias.vds if device.series == 1 else min(bias.vds, 0.1)
-        name = f"x{index}"
         lines += [f"vg{index} g{index} 0 {sign * bias.vgs:.6f}", f"vd{index} d{index} 0 {sign * drain:.6f}",
-                  f"vb{index} b{index} 0 {-sign * bias.vsb:.6f}",
-                  f"{name} d{index} g{index} 0 b{index} {model_name(device.device)} L={device.l:g} "
-                  f"W={device.width:g} nf={device.nf} ad={ad:.4g} as={as_:.4g} pd={pd_:.4g} ps={ps:.4g}"]
-        probes += [f"@m.{name}.m{model_name(device.device)}[{key}]" for key in NAMES]
-    lines += [".control", "op", *(f"print {probe}" for probe in probes), "quit", ".endc", ".end"]
+                  f"vb{index} b{index} 0 {-sign * bias.vsb:.6f}", *cards(mos)]
+        probes[role] = [[f"@m.x{name}.m{model_name(device.device)}[{key}]" for name in mos.names()] for key in NAMES]
+    printed = [probe for groups in probes.values() for group in groups for probe in group]
+    lines += [".control", "op", *(f"print {probe}" for probe in printed), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
 
 
@@ -47,12 +45,13 @@ def extrinsic(sizing, point, folder, kit=None):
     """{role: Extrinsic} at one operating point."""
     text, probes = deck(sizing, point)
     try:
-        found = run(text, folder, point.corner, point.temp, point.vdd, want=probes, kit=kit)
+        found = run(text, folder, point.corner, point.temp, point.vdd,
+                    want=[probe for groups in probes.values() for group in groups for probe in group], kit=kit)
     except SpiceError as error:
         raise OtaError(str(error)) from None
     result = {}
-    for index, role in enumerate(sizing.devices):
-        values = [abs(found[probe.lower()]) for probe in probes[4 * index:4 * index + 4]]
+    for role in sizing.devices:
+        values = [sum(abs(found[probe.lower()]) for probe in group) for group in probes[role]]
         if not all(math.isfinite(value) for value in values):
             raise OtaError(f"{folder}: a capacitance of {role} is not a number")
         result[role] = Extrinsic(*values)

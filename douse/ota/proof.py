@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import AAA
 
-from douse.circuits.netlist import Mos
+from douse.circuits.netlist import Mos, cards, finger_names
 from douse.circuits.ota import CORE_PORTS
 from douse.kit import model_name
 from douse.ota import polezero
@@ -111,9 +111,11 @@ class Record:
         name = "m0" if role == "M0" else f"{role.lower()}{side}"
         return f"x{name}" + ("_1" if device.series > 1 else "")
 
-    def probe(self, role, key):
+    def probes(self, role, key):
+        """One probe for each finger of the drain-side device of a role; the role's figure is their sum."""
         device = self.devices[role]
-        return f"@m.{INSTANCE}.{self.instance(role)}.m{model_name(device.device)}[{key}]"
+        return [f"@m.{INSTANCE}.x{finger}.m{model_name(device.device)}[{key}]"
+                for finger in finger_names(self.instance(role)[1:], device.nf)]
 
     @property
     def ports(self):
@@ -278,11 +280,8 @@ def _replica(record):
     nodes = ["replica"] + [f"replica_{index}" for index in range(1, m5.series)] + ["vss"]
     lines = []
     for index in range(m5.series):
-        mos = Mos(f"REPLICA_{index + 1}", m5.device, nodes[index], "replica", nodes[index + 1], "vss", m5.w, m5.l,
-                  m5.nf)
-        ad, as_, pd, ps = mos.junctions()
-        lines.append(f"X{mos.name} {mos.d} {mos.g} {mos.s} {mos.b} {model_name(mos.device)} L={mos.l:g} "
-                     f"W={mos.total_w:g} nf={mos.nf} ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g}")
+        lines += cards(Mos(f"REPLICA_{index + 1}", m5.device, nodes[index], "replica", nodes[index + 1], "vss",
+                           m5.w, m5.l, m5.nf))
     lines.append(f"IREPLICA vdd replica {m5.current:.6g}")
     return lines
 
@@ -292,8 +291,8 @@ def bench(record, cell, gain=LOOP_GAIN):
     if not (isinstance(gain, numbers.Real) and math.isfinite(gain) and gain > 0):
         raise OtaError(f"a common-mode loop needs a gain above 0 to restore, not {gain!r}")
     predicted = record.predicted
-    probes = [record.probe(role, "id") for role in record.devices]
-    probes += [record.probe(role, "gm") for role in GM_ROLES]
+    probes = [probe for role in record.devices for probe in record.probes(role, "id")]
+    probes += [probe for role in GM_ROLES for probe in record.probes(role, "gm")]
     lines = [f"{cell}: operating point and open-loop response at {PROOF_POINT[0]}, {PROOF_POINT[1]:g} C",
              "", "* supplies and bias", *_bias(record),
              "", "* differential drive at the input common mode",
@@ -387,8 +386,12 @@ def operate(record, cell, netlist, folder, gain=LOOP_GAIN, kit=None):
     names = ["v(cmfb1)", "v(cmfb2)", "v(replica)", *(f"v({node})" for node in NODES), *probes]
     found = run(text, folder, *PROOF_POINT, vdd=record.vdd, netlists=[netlist], want=names, kit=kit)
     frequencies, gains = ac_table(_log(folder), "gain")
-    return Operating(gm={role: found[record.probe(role, "gm").lower()] for role in GM_ROLES},
-                     current={role: found[record.probe(role, "id").lower()] for role in record.devices},
+
+    def total(role, key):
+        return sum(found[probe.lower()] for probe in record.probes(role, key))
+
+    return Operating(gm={role: total(role, "gm") for role in GM_ROLES},
+                     current={role: total(role, "id") for role in record.devices},
                      nodes={node: found[f"v({node})"] for node in (*NODES, "replica")},
                      cmfb={name: found[f"v({name})"] for name in ("cmfb1", "cmfb2")},
                      frequencies=frequencies, gains=gains)
