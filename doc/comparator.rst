@@ -168,6 +168,10 @@ For two samples on the schematic at tt, 27 C the search agrees with a bisection 
 separate decisions, each after a low one (``tests/test_offset.py``). Seed 3 gives 1.406 mV
 against 1.436 mV, and seed 4 gives -4.156 mV against -4.162 mV. Over eleven samples (the
 nominal and seeds 1 to 10) the two differed by at most 0.072 mV, and the test allows one
-code plus 0.04 mV. On stand-ins from
+code plus 0.04 mV. These samples were drawn on the netlist written one instance per
+device. Written one instance per finger, each finger draws its own mismatch, so the
+samples changed: seed 4 now flips at +6.48 mV by the bisection and +6.53 mV by the
+search, and the test takes seed 7 (about -4.2 mV) as its case of the other sign, beside
+seeds 3 and 4. On stand-ins from
 ideal elements, flips at +-1.3 mV and +-31.9 mV are found within half a code, and flips at
 +-32.1 mV and 45 mV fail the run.
