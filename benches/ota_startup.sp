@@ -1,4 +1,4 @@
-dsm2_ota1 power-up with its own common-mode loops
+OTA power-up with its own common-mode loops
 
 * Every node starts at 0 V (uic) while VDD ramps up in 1 us, and the cell's switched-capacitor loops alone bring
 * both common modes to their targets; CMFB1 and CMFB2 reach nothing outside the cell. The bias replicas carry

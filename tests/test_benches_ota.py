@@ -29,7 +29,7 @@ def spec():
 def netlists(spec, tmp_path_factory):
     folder = tmp_path_factory.mktemp("netlists")
     written = cells.netlists(spec)
-    for name in ("dsm2_ota1", "dsm2_ota1_plain"):
+    for name in ("dsm2_ota1", "dsm2_ota1_plain", "dsm2_ota2"):
         (folder / f"{name}.spice").write_text(written[name])
     return folder
 
@@ -357,14 +357,15 @@ def test_runner_without_signoff_prints_no_figure(capsys):
 
 # ngspice at tt, 27 C
 
-def runner(bench, netlists, tmp_path, capsys):
-    """The figures that the runner prints for bench at tt, 27 C, with the project's header in place of signoff's."""
+def runner(bench, netlists, tmp_path, capsys, name="ota1", corner="tt", temp=27, vdd=1.2):
+    """The figures that the runner prints for bench on OTA name at one point (tt, 27 C unless told), with the
+    project's header in place of signoff's."""
     path = tmp_path / "header.spice"
-    path.write_text("\n".join(header("tt", 27, 1.2)) + "\n")
+    path.write_text("\n".join(header(corner, temp, vdd)) + "\n")
     told = {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(path),
-            "SIGNOFF_NETLIST": str(netlists / "dsm2_ota1.spice"), "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt",
-            "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"}
-    done = main([bench, "--spec", str(SPEC), "--netlists", str(netlists)], environment=told)
+            "SIGNOFF_NETLIST": str(netlists / f"dsm2_{name}.spice"), "SIGNOFF_CORNER": corner,
+            "SIGNOFF_PROCESS": corner, "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp)}
+    done = main([bench, "--ota", name, "--spec", str(SPEC), "--netlists", str(netlists)], environment=told)
     captured = capsys.readouterr()
     print(captured.out + captured.err)
     assert done == 0, captured.err
@@ -393,6 +394,31 @@ def test_ota_startup_at_tt(netlists, tmp_path, capsys):
     figures = runner("ota_startup", netlists, tmp_path, capsys)
     assert figures["out_cm_error_mv"] <= 20 and figures["o1_cm_error_mv"] <= 20
     assert figures["settle_periods"] <= 20
+
+
+# The second OTA's output loop lost its DC control here: its off switches leaked as much as the refresh
+# capacitors conducted
+@pytest.mark.spice
+@pytest.mark.xfail(strict=True, reason="listed miss dsm2:spec:ota2_startup_out/schematic: the output common mode of "
+                   "dsm2_ota2 sits 465 mV under VCM at fs, 125 C")
+def test_second_ota_holds_its_output_common_mode_at_fs_125_c(netlists, tmp_path, capsys):
+    figures = runner("ota_startup", netlists, tmp_path, capsys, "ota2", "fs", 125, 1.2)
+    assert figures["out_cm_error_mv"] <= 20
+
+
+def test_second_ota_runs_only_the_start_up(netlists, tmp_path, capsys):
+    told = {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+            "SIGNOFF_NETLIST": str(netlists / "dsm2_ota2.spice"), "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt",
+            "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"}
+    (tmp_path / "header.spice").write_text("\n".join(header("tt", 27, 1.2)) + "\n")
+    assert main(["ota_ac", "--ota", "ota2", "--spec", str(SPEC), "--netlists", str(netlists)], environment=told) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "ota1 only" in captured.err
+
+
+def test_unknown_ota_is_refused(capsys):
+    with pytest.raises(SystemExit):
+        main(["ota_startup", "--ota", "ota3", "--spec", str(SPEC)], environment={})
 
 
 @pytest.mark.spice

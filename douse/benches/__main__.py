@@ -34,6 +34,7 @@ def capacitors(spec):
 def main(argv=None, environment=None):
     parser = argparse.ArgumentParser(prog="python -m douse.benches")
     parser.add_argument("bench", choices=(*ota.BENCH_NAMES, "clocks"))
+    parser.add_argument("--ota", choices=ota.OTAS, default="ota1", help="the sizing record an OTA bench reads")
     parser.add_argument("--spec", type=Path, default=Path("specs/dsm2.toml"))
     parser.add_argument("--netlists", type=Path, default=Path("build/netlists"),
                         help="where the plain twin's netlist lies (pz_compare)")
@@ -44,7 +45,10 @@ def main(argv=None, environment=None):
             for line in clocks.report(clocks.run(point, specification.load(args.spec))):
                 print(line)
             return 0
-        found = setup(specification.load(args.spec), point.process, point.temp, point.vdd)
+        # ota_ac, pz_compare and ota_noise load the first integrator's capacitors and compare its plain twin
+        if args.ota != "ota1" and args.bench != "ota_startup":
+            raise BenchError(f"{args.bench} runs on ota1 only, not on {args.ota}")
+        found = setup(specification.load(args.spec), point.process, point.temp, point.vdd, args.ota)
         result = ota.run(args.bench, point, found, args.netlists / f"{found.plain_cell}.spice",
                          capacitors(specification.load(args.spec)))
     except (BenchError, SpiceError, OtaError, SpecError, KitError, NetlistError) as error:

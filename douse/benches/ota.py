@@ -15,6 +15,7 @@ from douse.spice.run import SpiceError, execute, values
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
 BENCH_NAMES = ("ota_ac", "pz_compare", "ota_startup", "ota_noise")
+OTAS = ("ota1", "ota2")
 NODES = ("o1p", "o1n", "outp", "outn")
 
 # Start-up: periods simulated, the band both common modes must settle into, and when the nodes are sampled (20 ns
@@ -218,7 +219,7 @@ def ota_startup(point, setup, periods=PERIODS, deck=BENCHES / "ota_startup.sp"):
     if isinstance(periods, bool) or not isinstance(periods, int) or periods < 1:
         raise BenchError(f"a start-up runs a whole number of periods of at least 1, not {periods!r}")
     check_cell(point.netlist, setup.cell)
-    _run(deck, point, setup, point.folder, [point.netlist], parameters={"periods": periods})
+    _run(deck, point, setup, point.folder, [point.netlist], setup.cell, {"periods": periods})
     record = startup_record(point.folder / "startup.raw", 1 / setup.fs, periods)
     return Result(startup_figures(record, 1 / setup.fs, periods), record.nodes)
 
