@@ -400,7 +400,7 @@ with transmission-gate loops and replicas, found that both loops restore and sta
 within about 15 mV at eight points, that M7 has the range to hold the first stage at ss,
 -40 C, that the integration-phase margin is 96 deg to 106 deg, and that the loops add no
 differential noise of note (3.66 uVrms to 4.13 uVrms in its model). It reported four
-faults.
+faults (F1 to F4). F5 was found later by running the loops of ``dsm2_ota2``.
 
 .. list-table::
    :header-rows: 1
@@ -459,6 +459,12 @@ faults.
        hold phase keeps 35 fF. The model, which overstates the hold-phase gain margin
        (E1), gives 11.8 dB.
      - ``douse:ota:hold-peaking``. Planned: ota_loop in both phases.
+   * - F5
+     - In dsm2_ota2 an off 2/0.35 um control-side PMOS near VDD outconducts the refresh
+       capacitors; at fs, 125 C the output sits 465 mV under VCM.
+     - high
+     - Control gates 0.42/0.35 um and 0.42/1 um, capacitors 4/8 um and 7/10 um.
+     - Row ota2_startup_out, 17.3 mV at worst.
 
 Review of the input range
 -------------------------

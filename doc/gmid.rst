@@ -45,7 +45,7 @@ it. The lvt bins step by less than 2 % at their edges.
      - 0.49999, 0.99999, 1.99999, 3.99999 um (lvt devices), 1.49999 um (pfet_01v8_lvt),
        0.59999 um (nfet_03v3_nvt)
    * - finger width
-     - 1, 2, 4 um
+     - 0.42, 1, 2, 4 um
    * - vgs
      - -0.3 V to 1.275 V in 25 mV steps (below 0 V for the native device)
    * - vds
@@ -57,7 +57,10 @@ it. The lvt bins step by less than 2 % at their edges.
    * - corner
      - tt, ss, ff, sf, fs
 
-Each corner's table is a pandas DataFrame in ``build/gmid/CORNER.pkl`` with 803,520 rows.
+Each corner's table is a pandas DataFrame in ``build/gmid/CORNER.pkl`` with 1,071,360 rows.
+The 0.42 um finger, the kit's narrowest, is there for the control gates of the second
+OTA's common-mode loops (``doc/ota.rst``). The OTA sizing draws amplifier devices at 1 um or
+wider (``least_width_um`` in ``[ota]``), so that width serves switches only.
 The manifest records the bin edges of each device under ``grid``.
 ``manifest.json`` is written last and names every file with its row count and SHA-256,
 so a folder without it was never finished. A build that fails anywhere removes its own
@@ -281,8 +284,8 @@ Build time
 
 In the CI run at commit ad470c2, on two cores, the five corners and the three mismatch
 fits took 63 s and the whole ``make gmid`` 124 s, with the plots, switch, leakage and
-native files taking the rest. That run swept the 21 grid lengths only. The bin edges add
-10 more, and ``python -m douse gmid specs/dsm2.toml --out build/gmid --jobs 3`` on four
+native files taking the rest. That run swept the 21 grid lengths and three finger widths
+only. The bin edges add 10 more lengths, and ``python -m douse gmid specs/dsm2.toml --out build/gmid --jobs 3`` on four
 cores shared with other work then took 103 s for the corners and mismatch fits and 128 s
 in all. ``python3 -m douse.gmid.benchmark specs/dsm2.toml`` times
 single points with a model load each and scales them to the same grid. Run at commit

@@ -211,8 +211,9 @@ loop therefore holds its control node at the bias plus the common-mode error of 
 it senses, which is a DC gain of exactly 1. The amplifier's own common-mode gain then
 drives the error down to what the bias replicas leave. A high common mode raises the
 control node and lowers the current of a PMOS source, so each loop has one inversion and
-restores (finding R1). Switches are transmission gates of nfet_01v8_lvt 1/0.35 um and
-pfet_01v8_lvt 2/0.35 um, and every capacitor is a square of cap_mim_m3_1.
+restores (finding R1). Every capacitor is a square of cap_mim_m3_1, and every switch is
+a transmission gate. The switch gates join a refresh capacitor to the target and to the
+sensed node, and the control gates join it to the bias and to the control node.
 
 The output loop drives M6. The first-stage loop drives M7, where the plan first had M4.
 M4 is the noise budget's stack of sixteen 20/4 um devices a side, about 20 pF of gate
@@ -222,10 +223,10 @@ while the first-stage outputs sit at a rail after power-up. In a scratch transie
 of the 0.65 V they needed. The M7 gates carry 0.72 pF, and M4 takes a fixed bias (VBN4)
 from its replica. The change was reviewed (``doc/design_review.rst``, F1 to F4).
 
-``make ota`` reads the capacitor sides and switch sizes from ``[ota.ota1.feedback]`` and
-writes what they give into ``[sizing.ota1.feedback]``:
+``make ota`` reads the capacitor sides and gate sizes from ``[ota.NAME.feedback]`` and
+writes what they give into ``[sizing.NAME.feedback]``:
 
-.. list-table:: dsm2_ota1 common-mode feedback (one side)
+.. list-table:: Common-mode feedback (one side)
    :header-rows: 1
 
    * - Loop
@@ -234,28 +235,104 @@ writes what they give into ``[sizing.ota1.feedback]``:
      - Control gates
      - Load in phase 2
      - Load in phase 1
-   * - first stage (M7)
+   * - dsm2_ota1, first stage (M7)
      - 4 um, 34.6 fF
      - 12 um, 295.9 fF
      - 721.9 fF
      - 330.5 fF on O1P, O1N
      - 34.6 fF
-   * - output (M6)
+   * - dsm2_ota1, output (M6)
      - 7 um, 102.6 fF
      - 10 um, 206.6 fF
      - 55.0 fF
      - 309.2 fF on OUTP, OUTN
      - 102.6 fF
+   * - dsm2_ota2, first stage (M7)
+     - 4 um, 34.6 fF
+     - 8 um, 133.3 fF
+     - 147.2 fF
+     - 167.9 fF on O1P, O1N
+     - 34.6 fF
+   * - dsm2_ota2, output (M6)
+     - 7 um, 102.6 fF
+     - 10 um, 206.6 fF
+     - 12.9 fF
+     - 309.2 fF on OUTP, OUTN
+     - 102.6 fF
+
+.. list-table:: Gates (W/L in um)
+   :header-rows: 1
+
+   * - Cell
+     - Switch gates, nfet_01v8_lvt and pfet_01v8_lvt
+     - Control gates, nfet_01v8_lvt and pfet_01v8_lvt
+   * - dsm2_ota1
+     - 1/0.35 and 2/0.35
+     - 1/0.35 and 2/0.35
+   * - dsm2_ota2
+     - 1/0.35 and 2/0.35
+     - 0.42/0.35 and 0.42/1
 
 The refresh capacitors are large against the sense capacitors so that they slew the
 control nodes quickly at power-up. With 8 um sense and 6 um refresh capacitors on the
-first stage the outputs were still 52 mV off VCM after 20 periods at fs, 125 C, and
-with 4 um and 12 um the worst is 16.7 mV (ota_startup below). The sizing refuses a switch
-that cannot settle its refresh capacitor to 0.1 % within a phase at ss, -40 C, 1.14 V,
-where its resistance is highest over the levels it passes (466.8 kOhm, 954 ns against the
-1913 ns of a phase less 40 ns of non-overlap). The pole-zero model below carries both
-loads in their phases: the phase-2 loads while integrating and the sense capacitors alone
-while holding.
+first stage of ``dsm2_ota1`` the outputs were still 52 mV off VCM after 20 periods at
+fs, 125 C, and with 4 um and 12 um the worst is 16.7 mV (ota_startup below).
+
+The control gates of ``dsm2_ota2`` are its own because of where its M6 gates sit. At fs
+and ff at 125 C M6 is in weak inversion and VBP6 lies near 1.0 V, only 0.2 V to 0.25 V
+under VDD, so an off control gate has both its sides near 1.0 V and its PMOS gate only
+0.2 V above them. In a scratch ngspice operating point at fs, 125 C (gate at 1.2 V, one
+side at VBP6 and the other 12 mV under it) a 2/0.35 um PMOS conducts 0.42 uS, against the
+17.7 nS of two 34.6 fF refresh capacitors at 256 kHz, which the output loop first had. The
+loop then loses its DC gain of 1, and the replicas' error set the output common mode
+465 mV under VCM at fs, 125 C (``signoff sim signoff/dsm2.toml ota2_startup --schematic``
+at commit 809c410). A 0.42/1 um PMOS conducts 3.7 nS at the same point, 3.5 % of the
+106 nS of two 10 um refresh capacitors. What the control gates leave is their channel
+charge. Each period moves a net charge of that order onto the control node, and the sensed
+nodes take it as an offset of about that charge over twice the refresh capacitance, plus a
+step at each phase-1 start of about that charge over twice the sense capacitance. The
+control gates are therefore as narrow as the kit allows, the output loop has the
+capacitors of the output loop of ``dsm2_ota1``, and the first-stage loop has 4 um and 8 um.
+At sf, -40 C the first-stage control node sits at 0.33 V, where only the NMOS conducts.
+With control gates of 1/0.35 um and 1/1 um a scratch ota_startup transient there ended
+29 mV under VCM at the end of phase 1, against 13 mV with the gates above. The tables hold
+the 0.42 um finger for these gates (``doc/gmid.rst``).
+
+The sizing refuses a loop whose refresh capacitor cannot settle to 0.1 % within a phase
+(1913 ns, half a period less 40 ns of non-overlap) through a switch gate and a control
+gate in series, at any of the 15 points. Each gate is read from the tables at the level it
+passes at that point, the switch gate at the target of the sensed node and the control
+gate at the refresh bias of the control node.
+
+.. list-table:: Slowest refresh of each loop (``[sizing.NAME.feedback]``)
+   :header-rows: 1
+
+   * - Loop
+     - Point
+     - Both gates
+     - 0.1 % settling
+   * - dsm2_ota1, first stage
+     - ss, -40 C, 1.14 V
+     - 383.8 kOhm
+     - 785 ns
+   * - dsm2_ota1, output
+     - ss, -40 C, 1.14 V
+     - 371.7 kOhm
+     - 530 ns
+   * - dsm2_ota2, first stage
+     - ss, -40 C, 1.14 V
+     - 641.1 kOhm
+     - 590 ns
+   * - dsm2_ota2, output
+     - ss, 27 C, 1.14 V
+     - 540.7 kOhm
+     - 772 ns
+
+The pole-zero model below carries both loads in their phases: the phase-2 loads while
+integrating and the sense capacitors alone while holding. With its loads the model gives
+``dsm2_ota2`` 81.9 deg to 83.4 deg of margin while integrating and 100.7 deg to 102.4 deg
+while holding, and 0.80 MHz to 0.82 MHz of noise bandwidth at 125 C, under the 0.98 MHz
+that the allocation booked for it.
 
 Pole-zero model
 ---------------
@@ -533,6 +610,43 @@ outputs spike by up to 30 mV for about 100 ns after a switch edge, where the ref
 capacitors share their charge, which ota_startup prints and does not judge. After a
 signoff run, ``python -m douse.benches.plots`` draws every point's start-up in
 ``build/ota/startup.png`` and every point's noise density in ``build/ota/noise.png``.
+
+ota_startup runs ``dsm2_ota2`` as well, as the signoff bench ota2_startup (``python -m
+douse.benches ota_startup --ota ota2``), with the bias of the second OTA's sizing rows and
+0.575 pF on each output. The project's own row ota2_startup_out holds its output common
+mode within 20 mV of VCM at the ends of both phases of the 20th period. The other benches
+load the first integrator's capacitors, so the runner refuses them on ``dsm2_ota2``.
+
+.. list-table:: dsm2_ota2 start-up on the schematic (``signoff sim signoff/dsm2.toml ota2_startup --schematic``)
+   :header-rows: 1
+
+   * - Point
+     - Output CM after 20 periods (mV)
+     - O1 CM after 20 periods (mV)
+     - Settled after (periods)
+   * - tt, 27 C
+     - 5.0
+     - 2.5
+     - 5.5
+   * - sf, -40 C
+     - 13.1
+     - 7.4
+     - 5.0
+   * - ff, 125 C, 1.26 V
+     - 16.5
+     - 12.8
+     - 5.5
+   * - fs, 125 C
+     - 17.3
+     - 16.7
+     - 6.0
+
+Over the 15 points the output common mode lies within 17.3 mV of VCM and the first-stage
+common mode within 16.7 mV of VO1 (both at fs, 125 C), and both settle within 20 mV in at
+most 6.0 periods. In a scratch run of ota_ac's deck on ``dsm2_ota2``, whose gain-1 copies
+of both loops have no switches, the replicas alone leave the outputs 16.1 mV under VCM at
+fs, 125 C and 15.0 mV at ff, 125 C, so most of what remains there is the replicas' error
+(``douse:ota:cm-mismatch``).
 
 pz_compare fails at every point, because ngspice's ``.pz`` gives up on the cell as it
 gives up on the cores, or, on the netlists written one instance per finger, searches

@@ -1,4 +1,5 @@
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,7 @@ from douse.spice.run import SpiceError, header, values
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "dsm2.toml"
+FIRST_FEEDBACK = ROOT / "tests" / "faults" / "ota2_first_feedback.patch"
 PERIOD = 1 / 256e3
 
 # Most the start-up's nodes may differ from the continuous-time loops' at tt, 27 C, V
@@ -357,7 +359,7 @@ def test_runner_without_signoff_prints_no_figure(capsys):
 
 # ngspice at tt, 27 C
 
-def runner(bench, netlists, tmp_path, capsys, name="ota1", corner="tt", temp=27, vdd=1.2):
+def runner(bench, netlists, tmp_path, capsys, name="ota1", corner="tt", temp=27, vdd=1.2, spec=SPEC):
     """The figures that the runner prints for bench on OTA name at one point (tt, 27 C unless told), with the
     project's header in place of signoff's."""
     path = tmp_path / "header.spice"
@@ -365,7 +367,7 @@ def runner(bench, netlists, tmp_path, capsys, name="ota1", corner="tt", temp=27,
     told = {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(path),
             "SIGNOFF_NETLIST": str(netlists / f"dsm2_{name}.spice"), "SIGNOFF_CORNER": corner,
             "SIGNOFF_PROCESS": corner, "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp)}
-    done = main([bench, "--ota", name, "--spec", str(SPEC), "--netlists", str(netlists)], environment=told)
+    done = main([bench, "--ota", name, "--spec", str(spec), "--netlists", str(netlists)], environment=told)
     captured = capsys.readouterr()
     print(captured.out + captured.err)
     assert done == 0, captured.err
@@ -396,14 +398,29 @@ def test_ota_startup_at_tt(netlists, tmp_path, capsys):
     assert figures["settle_periods"] <= 20
 
 
-# The second OTA's output loop lost its DC control here: its off switches leaked as much as the refresh
-# capacitors conducted
+# With 2/0.35 um PMOS control gates the output common mode of the second OTA ran 465 mV under VCM here
 @pytest.mark.spice
-@pytest.mark.xfail(strict=True, reason="listed miss dsm2:spec:ota2_startup_out/schematic: the output common mode of "
-                   "dsm2_ota2 sits 465 mV under VCM at fs, 125 C")
 def test_second_ota_holds_its_output_common_mode_at_fs_125_c(netlists, tmp_path, capsys):
     figures = runner("ota_startup", netlists, tmp_path, capsys, "ota2", "fs", 125, 1.2)
     assert figures["out_cm_error_mv"] <= 20
+
+
+def test_first_feedback_patch_says_it_is_a_test_bug():
+    assert "deliberate test bug" in FIRST_FEEDBACK.read_text().split("\n", 1)[0].lower()
+
+
+@pytest.mark.spice
+def test_planted_first_feedback_fails_the_second_ota_at_fs_125_c(tmp_path, capsys):
+    copy = tmp_path / "specs" / "dsm2.toml"
+    copy.parent.mkdir()
+    copy.write_text(SPEC.read_text())
+    subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-d", str(tmp_path), "-i", str(FIRST_FEEDBACK)],
+                   stdin=subprocess.DEVNULL, capture_output=True, check=True, timeout=60)
+    written = tmp_path / "netlists"
+    written.mkdir()
+    (written / "dsm2_ota2.spice").write_text(cells.netlists(specification.load(copy))["dsm2_ota2"])
+    figures = runner("ota_startup", written, tmp_path, capsys, "ota2", "fs", 125, 1.2, copy)
+    assert figures["out_cm_error_mv"] > 100
 
 
 def test_second_ota_runs_only_the_start_up(netlists, tmp_path, capsys):

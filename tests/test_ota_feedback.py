@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
@@ -7,6 +8,7 @@ from douse import spec as specification
 from douse.budget.record import unit_capacitance
 from douse.circuits import netlist, ota
 from douse.circuits.netlist import Capacitor, Instance, Mos, NetlistError
+from douse.gmid import switches
 from douse.ota import feedback
 from douse.ota.errors import OtaError
 
@@ -22,12 +24,15 @@ def spec():
 
 # Choices
 
-def test_choices_are_read(spec):
-    sides, gate = feedback.choices(spec, "ota1")
-    record = spec.table["ota"]["ota1"]["feedback"]
+@pytest.mark.parametrize("name", ["ota1", "ota2"])
+def test_choices_are_read(spec, name):
+    sides, gates = feedback.choices(spec, name)
+    record = spec.table["ota"][name]["feedback"]
     assert sides["first"] == (record["first"]["sense_um"], record["first"]["refresh_um"])
     assert sides["output"] == (record["output"]["sense_um"], record["output"]["refresh_um"])
-    assert (gate.n.w, gate.n.l, gate.p.w, gate.p.l) == tuple(record["switch"][key] for key in feedback.SWITCH_KEYS)
+    for kind in feedback.GATES:
+        gate = gates[kind]
+        assert (gate.n.w, gate.n.l, gate.p.w, gate.p.l) == tuple(record[kind][key] for key in feedback.SWITCH_KEYS)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -36,7 +41,11 @@ def test_choices_are_read(spec):
     ("first = {sense_um = 4.0, refresh_um = 12.0}", "first = {sense_um = 4.0, refresh_um = \"12\"}"),
     ("first = {sense_um = 4.0, refresh_um = 12.0}", "first = {sense_um = 4.0, refresh_um = 12.0, hold_um = 1.0}"),
     ("output = {sense_um = 7.0, refresh_um = 10.0}\nswitch", "switch"),
-    ("switch = {n_w = 1.0, n_l = 0.35, p_w = 2.0, p_l = 0.35}\n\n[ota.ota2]", "\n[ota.ota2]"),
+    ("control = {n_w = 1.0, n_l = 0.35, p_w = 2.0, p_l = 0.35}\n\n[ota.ota2]", "\n[ota.ota2]"),
+    ("control = {n_w = 1.0, n_l = 0.35, p_w = 2.0, p_l = 0.35}\n\n[ota.ota2]",
+     "control = {n_w = 1.0, n_l = 0.35, p_w = 2.0}\n\n[ota.ota2]"),
+    ("control = {n_w = 1.0, n_l = 0.35, p_w = 2.0, p_l = 0.35}\n\n[ota.ota2]",
+     "control = {n_w = 1.0, n_l = 0.35, p_w = 2.0, p_l = 0.35, nf = 2}\n\n[ota.ota2]"),
     ("[ota.ota1.feedback]", "[ota.ota1.loops]"),
 ])
 def test_garbled_choices_are_refused(edited, old, new):
@@ -83,18 +92,75 @@ def test_meaningless_switch_figures_fail(resistance, refresh, fs):
         feedback.settling(resistance, refresh, fs, "case")
 
 
+# Settling through both gates at each point's own levels
+
+@dataclass(frozen=True)
+class Level:
+    corner: str
+    temp: float
+    nodes: dict
+
+    @property
+    def label(self):
+        return f"{self.corner}, {self.temp:g} C"
+
+
+def gates_of(spec, name="ota2"):
+    return feedback.choices(spec, name)[1]
+
+
+COLD = Level("ss", -40.0, {"out": 0.6, "cmfb2": 0.43})
+WARM = Level("tt", 27.0, {"out": 0.6, "cmfb2": 0.7})
+
+
+@pytest.mark.parametrize("order", [(COLD, WARM), (WARM, COLD)])
+def test_slowest_point_is_picked_in_either_order(tables, spec, order):
+    found = feedback.slowest_refresh(tables, gates_of(spec), 200 * FEMTO, ("out", "cmfb2"), order, FS, "case")
+    assert found.label == "ss, -40 C"
+
+
+def test_series_resistance_is_both_gates_at_their_own_levels(tables, spec):
+    gates = gates_of(spec)
+    found = feedback.slowest_refresh(tables, gates, 200 * FEMTO, ("out", "cmfb2"), [COLD], FS, "case")
+    switch = switches.resistance(tables, gates["switch"], "ss", -40.0, 0.6)
+    control = switches.resistance(tables, gates["control"], "ss", -40.0, 0.43)
+    assert found.resistance == pytest.approx(switch + control, rel=1e-12)
+    assert found.settle == pytest.approx(feedback.SETTLE_TAUS * (switch + control) * 200 * FEMTO, rel=1e-12)
+    # The control gate alone at the typical point's control level, but at ss and -40 C, would be far slower
+    assert switches.resistance(tables, gates["control"], "ss", -40.0, 0.7) > 5 * control
+
+
+def test_refresh_too_large_for_its_gates_is_refused_with_its_point(tables, spec):
+    gates = gates_of(spec)
+    resistance = feedback.slowest_refresh(tables, gates, 200 * FEMTO, ("out", "cmfb2"), [COLD], FS, "case").resistance
+    edge = (1 / (2 * FS) - feedback.GAP) / (feedback.SETTLE_TAUS * resistance)
+    feedback.slowest_refresh(tables, gates, edge * 0.999, ("out", "cmfb2"), [COLD, WARM], FS, "case")
+    with pytest.raises(OtaError, match="ss, -40 C"):
+        feedback.slowest_refresh(tables, gates, edge * 1.001, ("out", "cmfb2"), [WARM, COLD], FS, "case")
+
+
+@pytest.mark.parametrize("points", [[], [Level("ss", -40.0, {"out": 0.6})], [Level("ss", -40.0, {"out": 0.6,
+                                                                                                  "cmfb2": 1.5})]])
+def test_missing_points_or_levels_fail(tables, spec, points):
+    with pytest.raises(OtaError):
+        feedback.slowest_refresh(tables, gates_of(spec), 200 * FEMTO, ("out", "cmfb2"), points, FS, "case")
+
+
 # Record
 
-def test_sizing_record_states_the_loads_and_settling(spec):
-    record = spec.table["sizing"]["ota1"]["feedback"]
-    for name in ("first", "output"):
-        entry = record[name]
+@pytest.mark.parametrize("name", ["ota1", "ota2"])
+def test_sizing_record_states_the_loads_and_settling(spec, name):
+    record = spec.table["sizing"][name]["feedback"]
+    for loop in ("first", "output"):
+        entry = record[loop]
         assert entry["sense_ff"] == pytest.approx(unit_capacitance(entry["sense_um"]) / FEMTO, rel=1e-4)
         assert entry["refresh_ff"] == pytest.approx(unit_capacitance(entry["refresh_um"]) / FEMTO, rel=1e-4)
         assert entry["load_integrate_ff"] == pytest.approx(entry["sense_ff"] + entry["refresh_ff"], rel=1e-4)
         assert entry["load_hold_ff"] == pytest.approx(entry["sense_ff"], rel=1e-4)
+        assert entry["settle_ns"] < entry["phase_ns"]
+        assert entry["settle_ns"] == pytest.approx(feedback.SETTLE_TAUS * entry["resistance_kohm"] * entry["refresh_ff"]
+                                                   * 1e-3, rel=1e-3)
     assert record["first"]["control"] == "M7" and record["output"]["control"] == "M6"
-    assert record["switch"]["settle_ns"] < record["switch"]["phase_ns"]
 
 
 # Netlist
@@ -138,7 +204,21 @@ def test_loop_switches_join_the_refresh_capacitors_in_the_right_phase(spec, cell
 def test_written_cell_holds_each_subcircuit_once(cell):
     text = netlist.spice(cell, ["test"])
     names = [line.split()[1] for line in text.split("\n") if line.startswith(".subckt")]
-    assert names == ["dsm2_ota1_core", "dsm2_ota1_tg", "dsm2_ota1_cm1", "dsm2_ota1_cm2", "dsm2_ota1"]
+    assert names == ["dsm2_ota1_core", "dsm2_ota1_tg", "dsm2_ota1_tg_control", "dsm2_ota1_cm1", "dsm2_ota1_cm2",
+                     "dsm2_ota1"]
+
+
+def test_control_gates_join_the_bias_and_control_sides(spec):
+    sizes = spec.table["sizing"]["ota2"]["feedback"]
+    for loop in ota.cell(spec, "ota2").devices[1:]:
+        placed = {one.name: one for one in loop.cell.devices if isinstance(one, Instance)}
+        for name, one in placed.items():
+            kind = "control" if one.nets[1] in ("BIAS", "CTRL") else "switch"
+            assert one.cell.name == f"dsm2_ota2_tg{'_control' if kind == 'control' else ''}", name
+            n, p = one.cell.devices
+            assert (n.w, n.l, p.w, p.l) == tuple(sizes[kind][key] for key in feedback.SWITCH_KEYS), name
+        assert sorted(name for name, one in placed.items() if one.cell.name.endswith("_control")) == \
+            ["T2", "T4", "T6", "T8"]
 
 
 def test_plain_twin_carries_the_same_feedback_under_its_own_names(spec):

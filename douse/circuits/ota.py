@@ -16,6 +16,7 @@ LOOP_PORTS = ["SP", "SN", "CTRL", "TARGET", "BIAS", "P1", "P1B", "P2", "P2B", "V
 GATE_PORTS = ["A", "B", "ON", "OFF", "VDD", "VSS"]
 ROLES = ("M0", "M1", "M2", "M3", "M4", "M5", "M6", "M7")
 LOOPS = ("first", "output")
+GATES = ("switch", "control")
 DEVICE_KEYS = ("device", "w", "l", "nf", "series", "current_ua", "body")
 FORMS = ("modified", "plain")
 
@@ -71,7 +72,8 @@ def record(spec, name):
 
 
 def feedback_record(spec, name):
-    """({loop: (sense side, refresh side)}, {"n": (w, l), "p": (w, l)}) of [sizing.NAME.feedback], in um."""
+    """({loop: (sense side, refresh side)}, {gate: {"n": (w, l), "p": (w, l)}}) of [sizing.NAME.feedback], in um,
+    for the gate on the sensed side (switch) and on the control side (control) of each refresh capacitor."""
     where = f"{spec.path} [sizing.{name}.feedback]"
     entry = spec.table.get("sizing", {}).get(name, {}).get("feedback")
     if not isinstance(entry, dict):
@@ -82,12 +84,14 @@ def feedback_record(spec, name):
         if not isinstance(item, dict):
             raise NetlistError(f"{where} has no {loop} loop")
         sides[loop] = (_positive(f"{where} {loop}", item, "sense_um"), _positive(f"{where} {loop}", item, "refresh_um"))
-    switch = entry.get("switch")
-    if not isinstance(switch, dict):
-        raise NetlistError(f"{where} has no switch")
-    gate = {side: (_positive(f"{where} switch", switch, f"{side}_w"), _positive(f"{where} switch", switch, f"{side}_l"))
-            for side in ("n", "p")}
-    return sides, gate
+    gates = {}
+    for kind in GATES:
+        sizes = entry.get(kind)
+        if not isinstance(sizes, dict):
+            raise NetlistError(f"{where} has no {kind} gate")
+        gates[kind] = {side: (_positive(f"{where} {kind}", sizes, f"{side}_w"),
+                              _positive(f"{where} {kind}", sizes, f"{side}_l")) for side in ("n", "p")}
+    return sides, gates
 
 
 def _stack(role, item, top, gate, bottom, body):
@@ -127,26 +131,29 @@ def core(spec, name, form="modified"):
     return subckt
 
 
-def gate(prefix, sizes):
+def gate(name, sizes):
     """A transmission gate: ON high and OFF low join A and B."""
     (n_w, n_l), (p_w, p_l) = sizes["n"], sizes["p"]
-    subckt = Subckt(f"{prefix}_tg", list(GATE_PORTS), [
+    subckt = Subckt(name, list(GATE_PORTS), [
         Mos("MN", "nfet_01v8_lvt", "A", "ON", "B", "VSS", n_w, n_l),
         Mos("MP", "pfet_01v8_lvt", "A", "OFF", "B", "VDD", p_w, p_l)])
     check(subckt)
     return subckt
 
 
-def loop(prefix, index, sense, refresh, switch):
+def loop(prefix, index, sense, refresh, switch, control):
     """One common-mode loop: sense capacitors from SP and SN to CTRL, and refresh capacitors charged between TARGET
-    and BIAS in phase 1 and put across the sense capacitors in phase 2."""
+    and BIAS in phase 1 and put across the sense capacitors in phase 2. The gates on the BIAS and CTRL side are
+    control, the others switch."""
     devices = [Capacitor("CSP", "SP", "CTRL", sense, sense), Capacitor("CSN", "SN", "CTRL", sense, sense),
                Capacitor("CRP", "rp_top", "rp_bottom", refresh, refresh),
                Capacitor("CRN", "rn_top", "rn_bottom", refresh, refresh)]
     joins = [("T1", "rp_top", "TARGET", 1), ("T2", "rp_bottom", "BIAS", 1), ("T3", "rn_top", "TARGET", 1),
              ("T4", "rn_bottom", "BIAS", 1), ("T5", "rp_top", "SP", 2), ("T6", "rp_bottom", "CTRL", 2),
              ("T7", "rn_top", "SN", 2), ("T8", "rn_bottom", "CTRL", 2)]
-    devices += [Instance(name, switch, (a, b, f"P{phase}", f"P{phase}B", "VDD", "VSS")) for name, a, b, phase in joins]
+    for name, a, b, phase in joins:
+        placed = control if b in ("BIAS", "CTRL") else switch
+        devices.append(Instance(name, placed, (a, b, f"P{phase}", f"P{phase}B", "VDD", "VSS")))
     subckt = Subckt(f"{prefix}_cm{index}", list(LOOP_PORTS), devices)
     check(subckt)
     return subckt
@@ -158,9 +165,9 @@ def cell(spec, name, form="modified"):
     amplifier = core(spec, name, form)
     top = amplifier.name.removesuffix("_core")
     sides, sizes = feedback_record(spec, name)
-    switch = gate(top, sizes)
-    first = loop(top, 1, *sides["first"], switch)
-    output = loop(top, 2, *sides["output"], switch)
+    switch, control = gate(f"{top}_tg", sizes["switch"]), gate(f"{top}_tg_control", sizes["control"])
+    first = loop(top, 1, *sides["first"], switch, control)
+    output = loop(top, 2, *sides["output"], switch, control)
     clocks = ("P1", "P1B", "P2", "P2B", "VDD", "VSS")
     subckt = Subckt(top, list(PORTS), [
         Instance("CORE", amplifier, tuple(CORE_PORTS)),

@@ -85,13 +85,14 @@ def design_ota(tables, spec, name, folder):
     choices = design.choices(spec, name)
     common = vcm(spec)
     sizing = size(tables, targets, choices, rules)
-    widths = list(itertools.islice(candidates(tables, rules.finger, sizing.device("M5").width), M5_CANDIDATES))
+    widths = list(itertools.islice(candidates(tables, rules.finger, sizing.device("M5").width,
+                                                      rules.least_width), M5_CANDIDATES))
     sizing = headroom.balance(tables, sizing, rules, common, widths)
     found = headroom.check(tables, sizing, rules, common)
 
     proof = next(point for point in found if (point.corner, point.temp) == PROOF_POINT)
     outer = extrinsic.extrinsic(sizing, proof, Path(folder) / f"{name}_extrinsic")
-    loops = feedback.design(tables, spec, sizing, proof, outer, spec.table["modulator"]["fs_hz"])
+    loops = feedback.design(tables, spec, sizing, proof, outer, spec.table["modulator"]["fs_hz"], found)
     first, output = loops.loops["first"], loops.loops["output"]
 
     # The refresh capacitors sit across the sense capacitors in phase 2, the integration phase
@@ -207,7 +208,7 @@ def record_text(results):
             lines.append(f"{role} = " + _inline({"device": device.device, "w": device.w, "l": device.l,
                                                  "nf": device.nf, "series": device.series,
                                                  "current_ua": device.current * 1e6, "body": device.body}))
-        lines += ["", "# Common-mode feedback: sides a side in um, what they give, and the refresh switch at its slowest",
+        lines += ["", "# Common-mode feedback: sides a side in um, what they give, the slowest refresh and the gates",
                   f"[sizing.{name}.feedback]"]
         lines += [f"{loop} = {_inline(values)}" for loop, values in
                   feedback.record(result.feedback, result.at(*PROOF_POINT).operating.vdd).items()]

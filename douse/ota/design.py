@@ -18,7 +18,8 @@ TARGETS = {"gm1_us": MICRO, "gm3_us": MICRO, "gm5_us": MICRO, "cc_pf": PICO, "un
 GROUPS = ("tail", "input", "cascode_p", "cascode_n", "driver", "source_2")
 BODIES = ("rail", "source")
 OTA_KEYS = ("budget", "cell", "plain_cell", "feedback") + GROUPS
-TOP_KEYS = ("margin", "vcmi_max", "pair_drop", "finger_um", "phase_margin_deg", "fast_hot", "ota1", "ota2")
+TOP_KEYS = ("margin", "vcmi_max", "pair_drop", "finger_um", "least_width_um", "phase_margin_deg", "fast_hot", "ota1",
+            "ota2")
 
 
 @dataclass(frozen=True)
@@ -70,6 +71,7 @@ class Rules:
     vcmi_max: float
     pair_drop: float
     finger: float
+    least_width: float
     phase_margin_integrate: float
     phase_margin_hold: float
     fast_hot: tuple
@@ -170,6 +172,7 @@ def rules(spec):
         raise OtaError(f"{where} fast_hot must list [corner, temperature] pairs, not {fast_hot!r}")
     return Rules(_number(where, top, "margin", low=0, high=0.3), _number(where, top, "vcmi_max", above=0, high=1.3),
                  _number(where, top, "pair_drop", above=0, high=1.0), _number(where, top, "finger_um", above=0),
+                 _number(where, top, "least_width_um", above=0),
                  _number(f"{where} phase_margin_deg", margins, "integrate", above=0, high=90),
                  _number(f"{where} phase_margin_deg", margins, "hold", above=0, high=90),
                  tuple((corner, float(temp)) for corner, temp in fast_hot))

@@ -12,10 +12,12 @@ from douse.gmid.table import TableError
 from douse.ota.errors import OtaError
 
 LOOPS = {"first": "M7", "output": "M6"}
+# The node each loop senses and the node it drives, as the headroom check names them
+LEVELS = {"first": ("o1", "cmfb1"), "output": ("out", "cmfb2")}
 LOOP_KEYS = ("sense_um", "refresh_um")
 SWITCH_KEYS = ("n_w", "n_l", "p_w", "p_l")
-# Where the refresh switches settle slowest: the kit's slow corner, cold, at its low supply
-SWITCH_POINT = ("ss", -40.0)
+# The gate on the sensed and target side of a refresh capacitor, and the gate on its control and bias side
+GATES = ("switch", "control")
 # Time constants a refresh capacitor must settle within one phase (0.1 %)
 SETTLE_TAUS = math.log(1000)
 # Gap between the phases that the plan allows at most, s
@@ -53,11 +55,20 @@ class Loop:
 
 
 @dataclass(frozen=True)
-class Feedback:
-    loops: dict
-    switch: switches.Gate
+class Slowest:
+    """Where one loop's refresh capacitor settles slowest: the point, the two gates' resistance in series (ohm) and
+    the 0.1 % settling time (s)."""
+
+    label: str
     resistance: float
     settle: float
+
+
+@dataclass(frozen=True)
+class Feedback:
+    loops: dict
+    gates: dict
+    slowest: dict
     phase: float
 
 
@@ -78,20 +89,23 @@ def _table(where, record, key):
 
 
 def choices(spec, name):
-    """[ota.NAME.feedback] as ({loop: (sense side, refresh side)}, Gate), sides in um."""
+    """[ota.NAME.feedback] as ({loop: (sense side, refresh side)}, {"switch": Gate, "control": Gate}), sides in
+    um."""
     where = f"{spec.path} [ota.{name}.feedback]"
     record = spec.table.get("ota", {}).get(name, {}).get("feedback")
     if not isinstance(record, dict):
         raise OtaError(f"{where} is missing")
-    if extra := sorted(set(record) - set(LOOPS) - {"switch"}):
+    if extra := sorted(set(record) - set(LOOPS) - set(GATES)):
         raise OtaError(f"{where} has unknown keys {', '.join(extra)}")
     sides = {loop: tuple(_number(f"{where} {loop}", _table(where, record, loop), key) for key in LOOP_KEYS)
              for loop in LOOPS}
-    switch = _table(where, record, "switch")
-    sizes = {key: _number(f"{where} switch", switch, key) for key in SWITCH_KEYS}
-    gate = switches.Gate(f"{name} feedback", switches.Side(switches.NMOS, sizes["n_w"], sizes["n_l"], 1),
-                         switches.Side(switches.PMOS, sizes["p_w"], sizes["p_l"], 1))
-    return sides, gate
+    gates = {}
+    for kind in GATES:
+        sizes = {key: _number(f"{where} {kind}", _table(where, record, kind), key) for key in SWITCH_KEYS}
+        gates[kind] = switches.Gate(f"{name} feedback {kind}",
+                                    switches.Side(switches.NMOS, sizes["n_w"], sizes["n_l"], 1),
+                                    switches.Side(switches.PMOS, sizes["p_w"], sizes["p_l"], 1))
+    return sides, gates
 
 
 def _capacitance(side):
@@ -101,30 +115,45 @@ def _capacitance(side):
         raise OtaError(str(error)) from None
 
 
-def design(tables, spec, sizing, point, extrinsic, fs):
+def design(tables, spec, sizing, point, extrinsic, fs, points):
     """The feedback of one OTA. point is the sizing's operating point at tt, 27 C, whose control devices' gate
-    capacitance (intrinsic from the tables, overlap from extrinsic) the start-up step is taken against. The
-    refresh switches must settle their capacitor within one phase at ss, -40 C and the low supply."""
+    capacitance (intrinsic from the tables, overlap from extrinsic) the start-up step is taken against. Each
+    refresh capacitor must settle to 0.1 % within one phase through its two gates in series, at every one of
+    points with the levels of that point."""
     name = sizing.name
-    sides, gate = choices(spec, name)
+    sides, gates = choices(spec, name)
     loops = {}
     for loop, role in LOOPS.items():
         device, outer = point.devices[role], extrinsic[role]
         # Both sides' gates, with the overlaps of every device of a stack
-        gates = 2 * (device.cgg + (outer.cgdo + outer.cgso) * sizing.device(role).series)
+        control_gates = 2 * (device.cgg + (outer.cgdo + outer.cgso) * sizing.device(role).series)
         sense, refresh = (_capacitance(side) for side in sides[loop])
-        loops[loop] = Loop(loop, role, *sides[loop], sense, refresh, gates)
+        loops[loop] = Loop(loop, role, *sides[loop], sense, refresh, control_gates)
 
-    # Slowest refresh switch over the levels it passes: the targets, the biases and the sensed nodes
-    corner, temp = SWITCH_POINT
-    levels = [point.nodes[node] for node in ("o1", "out", "cmfb1", "cmfb2")]
-    try:
-        resistance = max(switches.resistance(tables, gate, corner, temp, level) for level in levels)
-    except (TableError, switches.SwitchError) as error:
-        raise OtaError(f"{name} feedback switch: {error}") from None
-    settle, phase = settling(resistance, max(one.refresh for one in loops.values()), fs, f"{name} at {corner}, "
-                             f"{temp:g} C")
-    return Feedback(loops, gate, resistance, settle, phase)
+    slowest = {loop: slowest_refresh(tables, gates, loops[loop].refresh, levels, points, fs, f"{name} {loop} loop")
+               for loop, levels in LEVELS.items()}
+    phase = 1 / (2 * fs) - GAP
+    return Feedback(loops, gates, slowest, phase)
+
+
+def slowest_refresh(tables, gates, refresh, levels, points, fs, where):
+    """The Slowest of one refresh capacitor over points: at each, the switch gate at the level of the sensed node
+    and the control gate at the level of the control node, in series. A point where it cannot settle is refused."""
+    sensed, control = levels
+    found = []
+    for one in points:
+        try:
+            resistance = (switches.resistance(tables, gates["switch"], one.corner, one.temp, one.nodes[sensed])
+                          + switches.resistance(tables, gates["control"], one.corner, one.temp, one.nodes[control]))
+        except KeyError as error:
+            raise OtaError(f"{where} at {one.label}: no level of node {error}") from None
+        except (TableError, switches.SwitchError) as error:
+            raise OtaError(f"{where} at {one.label}: {error}") from None
+        settle, _ = settling(resistance, refresh, fs, f"{where} at {one.label}")
+        found.append(Slowest(one.label, resistance, settle))
+    if not found:
+        raise OtaError(f"{where}: no point to settle the refresh capacitors at")
+    return max(found, key=lambda item: item.settle)
 
 
 def settling(resistance, refresh, fs, where):
@@ -142,15 +171,16 @@ def settling(resistance, refresh, fs, where):
 
 
 def record(feedback, vdd):
-    """The [sizing.NAME.feedback] tables: sides that the netlist writer reads, and what they give."""
+    """The [sizing.NAME.feedback] tables: sides and gates that the netlist writer reads, and what they give."""
     found = {}
     for name, loop in feedback.loops.items():
+        slowest = feedback.slowest[name]
         found[name] = {"sense_um": loop.sense_side, "refresh_um": loop.refresh_side, "sense_ff": loop.sense * 1e15,
                        "refresh_ff": loop.refresh * 1e15, "control": loop.control, "gates_ff": loop.gates * 1e15,
                        "load_integrate_ff": (loop.sense + loop.refresh) * 1e15, "load_hold_ff": loop.sense * 1e15,
-                       "share": loop.share, "periods": loop.periods, "step_mv": loop.step(vdd) * 1e3}
-    gate = feedback.switch
-    found["switch"] = {"n_w": gate.n.w, "n_l": gate.n.l, "p_w": gate.p.w, "p_l": gate.p.l,
-                       "resistance_kohm": feedback.resistance / 1e3, "settle_ns": feedback.settle * 1e9,
-                       "phase_ns": feedback.phase * 1e9}
+                       "share": loop.share, "periods": loop.periods, "step_mv": loop.step(vdd) * 1e3,
+                       "slowest": slowest.label, "resistance_kohm": slowest.resistance / 1e3,
+                       "settle_ns": slowest.settle * 1e9, "phase_ns": feedback.phase * 1e9}
+    for kind, gate in feedback.gates.items():
+        found[kind] = {"n_w": gate.n.w, "n_l": gate.n.l, "p_w": gate.p.w, "p_l": gate.p.l}
     return found

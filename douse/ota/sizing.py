@@ -83,20 +83,28 @@ def points(tables):
     return found
 
 
-def _table_width(tables, width):
-    """Finger width of the tables for a device of width um drawn as one finger: the least tabulated width that
+def drawn(tables, least):
+    """The tabulated finger widths an amplifier device may take, from least um up."""
+    widths = sorted(value for value in tables.grid["widths"] if value >= least - 1e-9)
+    if not widths:
+        raise OtaError(f"the tables hold no finger width of {least:g} um or more; they hold {tables.grid['widths']}")
+    return widths
+
+
+def _table_width(tables, width, least):
+    """Finger width of the tables for a device of width um drawn as one finger: the least drawn width that
     covers it."""
-    widths = sorted(tables.grid["widths"])
+    widths = drawn(tables, least)
     for value in widths:
         if value >= width - 1e-9:
             return value
     return widths[-1]
 
 
-def _fingers(tables, width, finger):
+def _fingers(tables, width, finger, least):
     """(finger width, fingers) for a device at least width um wide."""
     if width <= finger + 1e-9:
-        return _table_width(tables, width), 1
+        return _table_width(tables, width, least), 1
     return finger, math.ceil(width / finger - 1e-9)
 
 
@@ -116,20 +124,20 @@ def gm(tables, device, corner, temp):
     return found["gm"] * device.nf / device.series
 
 
-def candidates(tables, finger, width):
-    """(finger width, fingers) from the least that covers width um upward: one finger of each tabulated width,
-    then whole fingers of the finger width."""
-    for value in sorted(tables.grid["widths"]):
+def candidates(tables, finger, width, least):
+    """(finger width, fingers) from the least that covers width um upward: one finger of each drawn width, then
+    whole fingers of the finger width."""
+    for value in drawn(tables, least):
         if width - 1e-9 <= value <= finger:
             yield value, 1
     for nf in range(max(2, math.ceil(width / finger - 1e-9)), MAX_FINGERS + 1):
         yield finger, nf
 
 
-def least_for_gm(tables, device, target, where, finger):
+def least_for_gm(tables, device, target, where, finger, least):
     """device at the least width, from its own up, whose gm reaches target at every point of the tables."""
     worst = None
-    for w, nf in candidates(tables, finger, device.width):
+    for w, nf in candidates(tables, finger, device.width, least):
         trial = replace(device, w=w, nf=nf)
         found = [(gm(tables, trial, corner, temp), corner, temp) for corner, temp, _ in points(tables)]
         worst = min(found)
@@ -156,16 +164,16 @@ def capacitor(value, side_limit=CAP_SIDE[1]):
     return Capacitor(count, math.ceil(side * 200 - 1e-6) / 200)
 
 
-def _stack_device(tables, role, stack, current, finger, body="rail"):
+def _stack_device(tables, role, stack, current, finger, least, body="rail"):
     width = stack.w * current / stack.current
-    w, nf = _fingers(tables, width, finger)
+    w, nf = _fingers(tables, width, finger, least)
     return Device(role, stack.device, w, stack.l, nf, current, stack.series, body)
 
 
 def size(tables, targets, choices, rules):
     """Sizes of one OTA. Currents are the budget's; widths follow each group's current density, and where a gm is
     targeted, the least width that reaches it at the corner and temperature that needs the most."""
-    finger = rules.finger
+    finger, narrowest = rules.finger, rules.least_width
     if not any(math.isclose(finger, value) for value in tables.grid["widths"]):
         raise OtaError(f"the finger width {finger:g} um is not one of the tables' widths {tables.grid['widths']}")
     groups = choices.groups
@@ -178,7 +186,7 @@ def size(tables, targets, choices, rules):
         choice = groups[group]
         if not choice.gm_id:
             raise OtaError(f"{where} {group} needs a gm_id, which sets its width")
-        w, nf = _fingers(tables, current / density(tables, choice, finger, f"{where} {group}"), finger)
+        w, nf = _fingers(tables, current / density(tables, choice, finger, f"{where} {group}"), finger, narrowest)
         return Device(role, choice.device, w, choice.l, nf, current, 1, choice.body)
 
     def least(role, group, current, target):
@@ -186,15 +194,15 @@ def size(tables, targets, choices, rules):
         if choice.gm_id:
             start = by_density(role, group, current)
         else:
-            start = Device(role, choice.device, min(tables.grid["widths"]), choice.l, 1, current, 1, choice.body)
-        return least_for_gm(tables, start, target, f"{where} {group}", finger)
+            start = Device(role, choice.device, drawn(tables, narrowest)[0], choice.l, 1, current, 1, choice.body)
+        return least_for_gm(tables, start, target, f"{where} {group}", finger, narrowest)
 
     # The input pair is drawn in pairs of fingers for its common-centroid row
     choice = groups["input"]
-    w, nf = _fingers(tables, targets.input_w, finger)
+    w, nf = _fingers(tables, targets.input_w, finger, narrowest)
     nf += nf % 2
     pair = Device("M1", choice.device, w, targets.input_l, nf, first, 1, choice.body)
-    pair = least_for_gm(tables, pair, targets.gm1, f"{where} input", finger)
+    pair = least_for_gm(tables, pair, targets.gm1, f"{where} input", finger, narrowest)
     if pair.nf % 2:
         pair = replace(pair, nf=pair.nf + 1)
 
@@ -202,9 +210,9 @@ def size(tables, targets, choices, rules):
                "M1": pair,
                "M2": by_density("M2", "cascode_p", first),
                "M3": least("M3", "cascode_n", cascode, targets.gm3),
-               "M4": _stack_device(tables, "M4", choices.load, cascode, finger),
+               "M4": _stack_device(tables, "M4", choices.load, cascode, finger, narrowest),
                "M5": least("M5", "driver", second, targets.gm5),
                "M6": by_density("M6", "source_2", second)}
     if targets.extra_side > 0:
-        devices["M7"] = _stack_device(tables, "M7", choices.source, targets.extra_side, finger)
+        devices["M7"] = _stack_device(tables, "M7", choices.source, targets.extra_side, finger, narrowest)
     return Sizing(choices.name, devices, capacitor(targets.cc), targets, choices)
