@@ -12,7 +12,7 @@ first-stage outputs and one for the outputs. ``dsm2_ota1`` (amplifier core and b
 loops) serves the first integrator and ``dsm2_ota2`` the second.
 
 ``make ota`` sizes both (``python -m douse ota specs/dsm2.toml --tables build/gmid --out
-build/ota``, about 40 s). It writes ``build/ota/ota.md`` with the sizes and every point,
+build/ota``, 98 s on two cores in a ``.ci/run`` at commit 7c0285b). It writes ``build/ota/ota.md`` with the sizes and every point,
 the loop gains in ``build/ota/bode.png`` and the input common-mode window in
 ``build/ota/vcmi.png``. The sizing record is the generated ``[sizing]`` block at the end of
 ``specs/dsm2.toml``, which ``make sizing`` copies from ``build/ota/sizing.toml`` after a
